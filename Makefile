@@ -1,0 +1,69 @@
+# ---------------------------------------------------------------------------
+# Makefile    halquad build, benches and sign-off
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: typ codes test pytest signoff blocks p1db corners core model clean
+
+# ---------------------------------------------------------------------------
+# Channel at typical
+# ---------------------------------------------------------------------------
+typ:
+	@mkdir -p results build
+	$(SIGNOFF) sim signoff/halquad.toml sweep --corner tt --samples 0 > build/typ.sweep.log 2>&1 || { tail -20 build/typ.sweep.log; exit 1; }
+	$(SIGNOFF) sim signoff/halquad.toml cross --corner tt > build/typ.cross.log 2>&1 || { tail -20 build/typ.cross.log; exit 1; }
+	{ echo "# make typ: schematic, corner tt, $$(date -u +%Y-%m-%d)"; \
+	  cat build/signoff/halquad.sim.sweep/spec/sweep/tt/post.log build/signoff/halquad.sim.cross/spec/cross/tt/post.log; } > results/typ.txt
+	@cat results/typ.txt
+
+# ---------------------------------------------------------------------------
+# State tables
+# ---------------------------------------------------------------------------
+codes:
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/halquad.toml characterise --corner tt > build/codes.log 2>&1 || { tail -20 build/codes.log; exit 1; }
+	$(PYTHON) tools/codes.py build/signoff/halquad.sim.characterise/spec/characterise/tt/characterisation.csv --out codes
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) run $$config || exit 1; \
+	  echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# ---------------------------------------------------------------------------
+# Block benches, by hand
+# ---------------------------------------------------------------------------
+blocks:
+	@for deck in benches/blocks/*.sp; do tools/blockrun.sh $$deck tt > /dev/null || exit 1; echo "ran $$deck"; done
+
+# ---------------------------------------------------------------------------
+# Compression record, beam A state 0 at 28 GHz, typical
+# ---------------------------------------------------------------------------
+p1db:
+	@mkdir -p results build
+	$(SIGNOFF) sim signoff/halquad.toml p1db --corner tt > build/p1db.log 2>&1 || { tail -20 build/p1db.log; exit 1; }
+	{ echo "# make p1db: schematic, corner tt, beam A state 0, $$(date -u +%Y-%m-%d)"; \
+	  cat build/signoff/halquad.sim.p1db/spec/p1db/tt/post.log; } > results/p1db.txt
+	@cat results/p1db.txt
+
+# ---------------------------------------------------------------------------
+# Not built yet
+# ---------------------------------------------------------------------------
+corners core model:
+	@echo "make $@ is not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,70 @@
+* ---------------------------------------------------------------------------
+* hq_vm.sp    one beam: switching quads, tails, common-base combiner
+* ---------------------------------------------------------------------------
+* The I and Q input pairs live in hq_core. Their collectors (C_P, C_N) feed
+* the quad emitters here, and their tail nodes (E) are held by the sg13_lv
+* tails below. Both cells sum at the combiner emitters EP and EN.
+
+.subckt hq_vm I_CP I_CN I_E I_VCTLP I_VCTLN Q_CP Q_CN Q_E Q_VCTLP Q_VCTLN
++ OUT_P OUT_N ITAIL VCC GND
+
+* ---------------------------------------------------------------------------
+* Tails
+* ---------------------------------------------------------------------------
+* The tail drains sit near 0.25 V, where the 0.5 um devices still lose some
+* current to output conductance, so the ratio is 66 rather than 60.
+
+XMD  ITAIL ITAIL GND GND sg13_lv_nmos w=10u  l=0.5u ng=1  as=3.4p   ad=3.4p   ps=20.7u  pd=20.7u   $ takes the 100 uA reference
+XMTI I_E   ITAIL GND GND sg13_lv_nmos w=660u l=0.5u ng=66 as=112.2p ad=112.2p ps=704.9u pd=704.9u  $ 6 mA at 0.25 V drain
+XMTQ Q_E   ITAIL GND GND sg13_lv_nmos w=660u l=0.5u ng=66 as=112.2p ad=112.2p ps=704.9u pd=704.9u  $ 6 mA at 0.25 V drain
+XCT  ITAIL GND cap_cmim w=20u l=20u                                                               $ 0.6 pF keeps tail noise out of the band
+
+* ---------------------------------------------------------------------------
+* Switching quads
+* ---------------------------------------------------------------------------
+* Every quad transistor is three separate Nx2 instances, 1.5 mA mean, so it
+* runs at 0.25 mA per Nx like the DAC's diode loads. A positive code pulls
+* more current from VCTLP, so VCTLN rises and the C_P current goes to EP.
+
+* I cell
+XQia1 EP I_VCTLN  I_CP  GND npn13G2 Nx=2  $ Nx2, 0.5 mA mean: 0.25 mA per Nx
+XQia2 EP I_VCTLN  I_CP  GND npn13G2 Nx=2
+XQia3 EP I_VCTLN  I_CP  GND npn13G2 Nx=2
+XQib1 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQib2 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQib3 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQic1 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQic2 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQic3 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQid1 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
+XQid2 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
+XQid3 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
+
+* Q cell
+XQqa1 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqa2 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqa3 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqb1 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqb2 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqb3 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqc1 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqc2 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqc3 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqd1 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
+XQqd2 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
+XQqd3 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
+
+* ---------------------------------------------------------------------------
+* Combiner
+* ---------------------------------------------------------------------------
+* Bases on VCC: the RF ground is the supply itself, and the combiner's Vce is
+* one Vbe less the output swing.
+
+XQcp1 OUT_P VCC EP GND npn13G2 Nx=4  $ Nx4 at 2 mA: 0.5 mA per Nx, fT near 250 GHz
+XQcp2 OUT_P VCC EP GND npn13G2 Nx=4
+XQcp3 OUT_P VCC EP GND npn13G2 Nx=4
+XQcn1 OUT_N VCC EN GND npn13G2 Nx=4
+XQcn2 OUT_N VCC EN GND npn13G2 Nx=4
+XQcn3 OUT_N VCC EN GND npn13G2 Nx=4
+
+.ends hq_vm
