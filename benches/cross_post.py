@@ -35,15 +35,7 @@ def figures(cross):
 
 
 def main(arguments):
-    try:
-        cross = metrics.read_cross(metrics.run_file("cross.csv", arguments, os.environ))
-    except metrics.DataError as error:
-        print(f"cross_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures(cross):
-        print(metrics.figure_line(name, value))
-    return 0
+    return metrics.post("cross_post", "cross.csv", metrics.read_cross, figures, arguments, os.environ)
 
 
 if __name__ == "__main__":

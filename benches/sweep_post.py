@@ -47,15 +47,7 @@ def figures(sweep):
 
 
 def main(arguments):
-    try:
-        sweep = metrics.read_sweep(metrics.run_file("sweep.csv", arguments, os.environ))
-    except metrics.DataError as error:
-        print(f"sweep_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures(sweep):
-        print(metrics.figure_line(name, value))
-    return 0
+    return metrics.post("sweep_post", "sweep.csv", metrics.read_sweep, figures, arguments, os.environ)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 import cmath
 import csv
 import math
+import sys
 from pathlib import Path
 
 STATES    = 32
@@ -315,3 +316,16 @@ def run_file(name, arguments, environment):
 
 def figure_line(name, value):
     return f"{name} = {value:.4f}"
+
+
+def post(script, file_name, read, figures, arguments, environment):
+    """Read a run's data file and print its figures; 1 and nothing printed on bad data."""
+    try:
+        data = read(run_file(file_name, arguments, environment))
+    except DataError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures(data):
+        print(figure_line(name, value))
+    return 0
