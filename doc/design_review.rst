@@ -18,7 +18,66 @@ The findings are listed in the following table.
      - Severity
      - Fix
      - Test or run, figure
-D_ROWS
+   * - D1
+     - Filter poles at 26 and 37 GHz put 4 degrees of quadrature error at 39 GHz at slow corners.
+     - costs quad_39
+     - Poles at 25.5 and 42.5 GHz (200 ohm with 31.2 fF and 18.7 fF in hq_core).
+     - quad_28_nominal and quad_39_nominal at five corners: NOMINAL_QUAD. Under mismatch see case R1.
+   * - D2
+     - One-device input pairs load the filter taps with about 1 fF sigma.
+     - costs quad rows
+     - Each input-pair transistor is four separate Nx1 instances with their own ballasts (hq_core, read from the netlist). The kit draws 10 % of area per instance whatever its Nx, so more instances add absolute capacitance mismatch; see case R1.
+     - quad_28 and quad_39, tt, 30 samples: QUAD_MM.
+   * - D3
+     - Three Vbe and a bipolar tail do not fit in 3.135 V at -40 C.
+     - blocks the design
+     - sg13_lv NMOS tails near 0.28 V, combiner bases on VCC, VREF_D = VCC - d with d rising with temperature.
+     - Bias block bench: d = 0.026, 0.129 and 0.247 V at -40, 27 and 85 C (tt models). headroom: HEADROOM.
+   * - D4
+     - Bias sinks from nodes near VCC put 3 V across an npn13G2.
+     - costs vce_max
+     - Sinks near VCC are sg13_hv NMOS; the beta helper has a 60 kohm collector resistor; a 5 kohm resistor drops the reference collector.
+     - headroom probes all 127 npn13G2 instances: HEADROOM.
+   * - D5
+     - The settles row read the differential output only, and a bypass returned to ground delayed a bias line.
+     - costs stability evidence
+     - Single-ended peak-to-peak over every output, tail and bias node after a supply ramp and a kick; bias_margin row for the compensation loop.
+     - power: SETTLES. bias: BIAS_PM.
+   * - D6
+     - Fixed tails, worst-case re and a 32 GHz filter leave gain_mean_39 at -3 dB at slow_hot.
+     - costs gain_mean_39
+     - Shunts of 550 pH tuned in the channel, modulator pairs at 3 mA a side, lighter ballasts.
+     - sweep: GAIN_MEAN.
+   * - D7
+     - Diode loads and quad devices at unequal current density compress the DAC weight.
+     - costs gain and phase rows at cold
+     - Diode loads two Nx1 instances at 0.25 mA each, quad transistors three Nx2 instances at 0.5 mA each: 0.25 mA per Nx in both.
+     - DAC block bench, tt: DC weight error 0.014 (0.0030 about its fitted scale). sweep at slow_cold: SLOW_COLD.
+   * - D8
+     - With the input unterminated, the modulator pairs compress near -16 dBm.
+     - costs the stretch row ip1db_28
+     - Input unterminated, pairs at 3 mA a side.
+     - p1db, tt: P1DB.
+   * - D9
+     - The noise budget credited the buffer; the modulator and filter noise dominate.
+     - costs nf rows at slow_hot
+     - Buffer loads near 220 ohm with 3.6 ohm ballasts; NF referred to the 100 ohm source at 290 K at every corner (noiseless source and load resistors, 290 K source noise added).
+     - sweep: NF.
+   * - D10
+     - VCASN had no source and the top listed six inductors.
+     - blocks the first landing
+     - hq_bias drives VCASN; four centre-tapped inductors.
+     - sweep, tt: steps_typ STEPS.
+   * - D11
+     - F1 with both second-stage capacitors changed improves 28 GHz and moves no figure of the model.
+     - fault requirement unmet
+     - F1 changes only the two Q-side capacitors of stage 2: 11.7 degrees at 28 GHz and 10.8 at 39 GHz on the tt schematic.
+     - faults: F1 against quad_28_nominal FAULT_F1.
+   * - D12
+     - Planted faults rerun rows at every corner, pushing CI past 30 minutes.
+     - costs the CI aim
+     - Noise on the sweep's own runs; F1 on a nominal quadrature row (five runs), F2 on steps_typ (one sweep).
+     - CI wall time: CI_TIME.
 
 2. Second review of the plan
 ============================
@@ -34,4 +93,8 @@ A second reading of the plan raised the cases below. Each was checked with the s
      - Severity
      - Fix
      - Test or run, figure
-R2_ROWS
+   * - R1
+     - One instance per diode load and quad transistor adds about 17 % sigma to the steering ratio, about 4.5 degrees rms of phase error.
+     - costs phase rows under mismatch
+     - Diode loads two Nx1 instances, quad transistors three Nx2 instances, so the ratio sigma falls to about 11.5 %. The own rows phase_rms_28_mismatch and phase_rms_39_mismatch run the sweep with three fixed-seed samples at tt against 7 degrees.
+     - sweep, tt, 3 samples: SWEEP_MM.
