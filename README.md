@@ -19,11 +19,31 @@ The signal path and the control path are shown below.
 
 ## 2. Results
 
-The table below gives the figures of the last run of each bench, on schematic transistors with estimated wire loads. Each names the command that made it. Rows not yet met at every corner are listed with their reason in signoff/pending.
+The table below gives the worst figure over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml`, on schematic transistors with estimated wire loads. No figure comes from an extracted layout or from the model yet. The input pairs, quads and combiners run without self-heating (selft=0), because the model's thermal node stalls the channel's operating point. Rows not met at every corner are listed with their reason in signoff/pending.
 
-| Figure | Limit | Value | Corner | Source |
+| Figure | Limit | Worst value | Corner | Status |
 |---|---|---|---|---|
-RESULTS_TABLE
+| steps_typ, worst step error (tt) | at most 11.25 deg | 1.37 deg | tt | met |
+| steps, worst step error | at most 11.25 deg | 2.14 deg | fast_cold | met |
+| rms phase error, 28 / 39 GHz | at most 7 deg | 1.06 / 1.12 deg | slow_cold | met |
+| rms gain error, 28 / 39 GHz | at most 1.5 dB | 0.84 / 0.88 dB | slow_cold | met |
+| mean gain, 28 GHz | at least -3 dB | -0.78 dB (tt +2.59 dB) | slow_hot | met |
+| mean gain, 39 GHz | at least -3 dB | -4.70 dB (tt +0.29 dB) | slow_hot | pending |
+| cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.48 / 0.52 deg | slow_cold | met |
+| cross-beam gain, 28 / 39 GHz | at most 0.25 dB | 0.087 / 0.043 dB | slow_cold | met |
+| noise figure, 28 GHz | at most 15 dB | 14.2 dB (tt 11.1 dB) | slow_hot | met |
+| noise figure, 39 GHz | at most 15 dB | 17.5 dB (tt 12.9 dB) | slow_hot | pending |
+| quadrature error under mismatch, 28 / 39 GHz | at most 4 deg | 6.9 / 4.9 deg, samples not converging | slow_cold, fast_cold | pending |
+| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.77 / 2.30 deg | slow_cold, fast_cold | met |
+| supply power | at most 130 mW at tt | 121.4 mW | tt | met |
+| largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.61 V (tt 1.30 V) | fast_hot | pending |
+| settled peak-to-peak | at most 1 mV | 2.09 mV (tt 0.97 mV) | slow_hot | pending |
+| bias loop phase margin | at least 45 deg | 88.2 deg | fast_hot | met |
+| rms phase error under mismatch, 3 samples (own rows) | at most 7 deg | 8.48 / 8.29 deg, one sample not converging | tt | pending |
+| input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.4 dBm | tt | printed |
+| model agreement | at most 1.5 deg | not built | - | pending |
+
+The sign-off run took about 75 minutes on this machine's 8 cores, most of it in mismatch samples whose operating point does not converge.
 
 ## 3. Use
 

@@ -4,8 +4,20 @@ With every block at transistor level, ngspice's Newton iteration, gmin stepping,
 
 ## Cause
 
-The bias block holds two feedback loops (the VREF_D regulator and the VB_IN replica loop) whose high DC gain defeats the homotopies when the whole channel starts from zero. The block converged on its own bench because its loads are light.
+Two mechanisms were found. First, the bias block's VREF_D regulator and VB_IN replica loop defeat the homotopies when the channel starts from zero. Second, the npn13G2 thermal node goes to NaN during gmin stepping ("The temperature limiting function received NaN"), which at fast_cold and in some mismatch samples also sinks the transient fallback. Turning off self-heating in hq_core or in hq_vm alone removed the second failure at tt, so it sits in the stacked input pairs and quads.
+
+## Attempts
+
+| Setting | Result |
+|---|---|
+| nodesets on the bias block's internal nodes (tt values) | tt converges in 2 s; slow_cold fails; 28 of 30 quad samples converge |
+| no nodesets, gmin 1e-10 | slow_hot and fast_hot converge; tt and fast_cold fail |
+| supply-relative nodesets on the RF stack | all five corners converge; 13 of 30 quad samples converge |
+| transient operating point with a supply ramp (optran) | fails at tt with the same NaN |
+| a stiffer IREF source (20 kohm Norton) | tt and fast_cold fail |
+| self-heating off in every block, stack nodesets | 18 of 30 quad samples converge |
+| self-heating off in hq_core and hq_vm, stack nodesets | all five corners converge in 2 to 5 s; 27 of 30 quad samples converge |
 
 ## Fix
 
-The channel benches include benches/nodeset.inc, which starts the solver from the bias block's own operating point at tt, and the sign-off runs use `rshunt=1e9 noopiter`. Every operating point then converges through dynamic gmin stepping in about two seconds. The guesses hold no node, so a wrong one costs time, not accuracy. A bias block that starts without them is still wanted, because a product's bias must not rely on a simulator hint.
+The channel benches include benches/nodeset.inc, whose guesses place the RF stack relative to the supply, and the sign-off runs use `rshunt=1e9 gmin=1e-10 noopiter`. The input pairs, quads and combiners are instanced with selft=0, so every figure leaves out their self-heating, a rise of about 3 K at 0.8 mW per Nx1 device. Three quad mismatch samples (seeds 2, 12 and 16 in the trial) still fail. A bias block and stack that start without guesses, and the model's self-heating back on, are still wanted.
