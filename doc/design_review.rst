@@ -72,7 +72,7 @@ The findings are listed in the following table.
      - F1 with both second-stage capacitors changed improves 28 GHz and moves no figure of the model.
      - fault requirement unmet
      - F1 changes only the two Q-side capacitors of stage 2: 11.7 degrees at 28 GHz and 10.8 at 39 GHz on the tt schematic.
-     - faults: F1 against quad_28_nominal FAULT_F1_RESULT.
+     - faults: F1 caught by quad_28_nominal, 10.1 to 13.2 degrees over the five corners; F2 caught by steps_typ, 24.8 degrees at tt.
    * - D12
      - Planted faults rerun rows at every corner, pushing CI past 30 minutes.
      - costs the CI aim
