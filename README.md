@@ -55,7 +55,7 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make blocks` runs the block benches under benches/blocks/ by hand.
+`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make p1db` records the compression of beam A at state 0 and 28 GHz in results/p1db.txt. `make blocks` runs the block benches under benches/blocks/ by hand. `make corners`, `make core` and `make model` are not built yet and say so.
 
 ## 4. Tools
 
