@@ -22,8 +22,9 @@ XCT  ITAIL GND cap_cmim w=20u l=20u                                             
 * ---------------------------------------------------------------------------
 * Switching quads
 * ---------------------------------------------------------------------------
-* Self-heating is off (selft=0), as in hq_core's input pairs, to keep the
-* channel's operating point solvable.
+* Self-heating is off (selft=0) in every HBT of this cell, quads and
+* combiners alike, as in hq_core's input pairs, to keep the channel's
+* operating point solvable.
 *
 * Every quad transistor is three separate Nx2 instances, 1.5 mA mean, so it
 * runs at 0.25 mA per Nx like the DAC's diode loads. A positive code pulls

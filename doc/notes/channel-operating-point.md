@@ -20,4 +20,4 @@ Two mechanisms were found. First, the bias block's VREF_D regulator and VB_IN re
 
 ## Fix
 
-The channel benches include benches/nodeset.inc, whose guesses place the RF stack relative to the supply, and the sign-off runs use `rshunt=1e9 gmin=1e-10 noopiter`. The input pairs, quads and combiners are instanced with selft=0, so every figure leaves out their self-heating, a rise of about 3 K at 0.8 mW per Nx1 device. Three quad mismatch samples (seeds 2, 12 and 16 in the trial) still fail. A bias block and stack that start without guesses, and the model's self-heating back on, are still wanted.
+The channel benches include benches/nodeset.inc, whose guesses place the RF stack relative to the supply, and the sign-off runs use `rshunt=1e9 gmin=1e-10 noopiter`. The input pairs, quads and combiners are instanced with selft=0, so every figure leaves out their self-heating, a rise of about 3 K at 0.8 mW per Nx1 device. Three quad mismatch samples (seeds 2, 12 and 16 in the trial) still fail at tt. In the full sign-off run the same setting left 48 of 150 quad samples unconverged (29 of 30 at fast_hot, 16 at slow_hot, 3 at tt) and one of three mismatch sweeps past its 30-minute limit. A bias block and stack that start without guesses, and the model's self-heating back on, are still wanted.
