@@ -1,93 +1,100 @@
-* bias: loop gain of the hq_bias base-current compensation loop
+* bias: loop gain of every feedback loop of hq_bias, with the channel as its load
 * ---------------------------------------------------------------------------
-* bias.sp    helper-loop gain and phase margin of hq_bias
+* bias.sp    loop gain and phase margin of every bias loop
 * ---------------------------------------------------------------------------
+* The channel (hq_chan) and hq_bias are instanced apart so that each loop
+* can be opened at its pair of ports: the base-current helper (IREF and
+* IREF_S), the VREF_D regulator (EA_OUT and PASS_G) and the VB_IN replica
+* loop (REP_C and FOL_G). Each loop is measured by Tian's method, with a
+* voltage and then a current injected at its break, the other loops closed.
 
-.include $ROOT/spice/hq_bias.sp
-.param vdd=3.3 vdd_lv=1.2
-
-* The plain Newton start drives the HBT thermal nodes to NaN at the fast
-* corner. Stepping gmin from the start, with 1 Gohm shunts, converges there.
-.options rshunt=1e9 noopiter
-
-* ---------------------------------------------------------------------------
-* Supplies and reference
-* ---------------------------------------------------------------------------
-
-vvcc    vcc 0 {vdd}
-vvddlv  vddlv 0 {vdd_lv}
-iiref   0 iref 100u
-rriref  iref 0 1meg
+.include $ROOT/benches/drive.sp
 
 * ---------------------------------------------------------------------------
-* Loop break between IREF and IREF_S
+* Channel and bias with their loops opened
 * ---------------------------------------------------------------------------
+Xchan rfp rfn outap outan outbp outbn
++     ai4 ai3 ai2 ai1 ai0 aq4 aq3 aq2 aq1 aq0
++     bi4 bi3 bi2 bi1 bi0 bq4 bq3 bq2 bq1 bq0
++     it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
++     vb_in vb_buf vb_cas vb_cb vref_d vcasn vcc vlv 0 hq_chan
+Xbias iref iref_s ea_out pass_g rep_c fol_g it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
++     vb_in vb_buf vb_cas vb_cb vref_d vcasn vcc vlv 0 hq_bias
 
-* IREF returns the loop and IREF_S carries it forward; the two injections
-* are combined below by Tian's method.
-vinj    iref irefs dc 0 ac 0
-iinj    0 irefs dc 0 ac 0
-
-xbias   iref irefs itailbuf itaila itailb idacai idacaq idacbi idacbq
-+       vbin vbbuf vbcas vrefd vcasn vcc vddlv 0 hq_bias
-
-* ---------------------------------------------------------------------------
-* Loads
-* ---------------------------------------------------------------------------
-
-.subckt loaddiode d
-xm d d 0 0 sg13_lv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-.ends loaddiode
-
-xlbuf   itailbuf loaddiode
-xla     itaila   loaddiode
-xlb     itailb   loaddiode
-xlai    idacai   loaddiode
-xlaq    idacaq   loaddiode
-xlbi    idacbi   loaddiode
-xlbq    idacbq   loaddiode
-ilvbin  vbin  0 100u
-ilvbbuf vbbuf 0 30u
-ilvbcas vbcas 0 30u
-ilvrefd vrefd 0 4m
-clvcasn vcasn 0 1p
+* injections: the voltage source runs from the loop's return to its forward
+* node, the current source feeds the forward node
+Vhelp iref   iref_s dc 0 ac 0
+Ihelp 0      iref_s dc 0 ac 0
+Vreg  ea_out pass_g dc 0 ac 0
+Ireg  0      pass_g dc 0 ac 0
+Vrep  rep_c  fol_g  dc 0 ac 0
+Irep  0      fol_g  dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
-
 .control
 set noaskquit
-save v(iref) v(irefs) i(vinj)
+setplot const
+let margin_min = 1000
 
-* voltage injection
-alter vinj ac = 1
-alter iinj ac = 0
-ac dec 40 1k 1T
-let vret = v(iref)
-let vfwd = v(irefs)
+foreach loop help reg rep
 
-* current injection
-alter vinj ac = 0
-alter iinj ac = 1
-ac dec 40 1k 1T
-let iret = i(vinj)
+  * forward and return nodes of this loop
+  if $loop eq help
+    set fwd = iref_s
+    set ret = iref
+  end
+  if $loop eq reg
+    set fwd = pass_g
+    set ret = ea_out
+  end
+  if $loop eq rep
+    set fwd = fol_g
+    set ret = rep_c
+  end
 
-let tv = -ac1.vret/ac1.vfwd
-let ti = -iret/(iret + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loopmag = abs(loop)
-let loopdeg = 180/pi*cph(loop)
+  * voltage injection
+  alter @v$loop[acmag] = 1
+  alter @i$loop[acmag] = 0
+  ac dec 20 1k 100G
+  let vret = v($ret)
+  let vfwd = v($fwd)
+  set vplot = "$curplot"
 
-let dcgain = loopmag[0]
-echo "loop_gain_dc = $&dcgain"
-meas ac unity_gain_hz when loopmag=1 fall=1
-if unity_gain_hz > 0
-  meas ac phase_at_unity find loopdeg at=$&unity_gain_hz
-  let pm = 180 + phase_at_unity
-  echo "unity_gain_hz = $&unity_gain_hz"
-  echo "phase_margin_deg = $&pm"
+  * current injection
+  alter @v$loop[acmag] = 0
+  alter @i$loop[acmag] = 1
+  ac dec 20 1k 100G
+  let iret = i(v$loop)
+  alter @i$loop[acmag] = 0
+
+  let tv = -{$vplot}.vret/{$vplot}.vfwd
+  let ti = -iret/(iret + 1)
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopmag = abs(loop)
+  let loopdeg = 180/pi*cph(loop)
+  let dcgain = loopmag[0]
+  echo "{$loop}_gain_dc = $&dcgain"
+
+  * margin at the first unity crossing
+  meas ac unity_hz when loopmag=1 fall=1
+  meas ac phase_deg find loopdeg at=unity_hz
+  let pm = 180 + phase_deg
+  let pm = pm - 360*floor(pm/360)
+  echo "{$loop}_unity_hz = $&unity_hz"
+  echo "{$loop}_margin_deg = $&pm"
+  if $loop eq help
+    echo "phase_margin_deg = $&pm"
+  end
+  set margin = "$&pm"
+  setplot const
+  let value = $margin
+  if value lt margin_min
+    let margin_min = value
+  end
 end
-.endc
 
+echo "margin_min_deg = $&margin_min"
+.endc
 .end

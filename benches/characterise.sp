@@ -7,7 +7,6 @@
 * Loop words are numbers, because an if compares vectors, not words.
 
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.inc
 
 .control
 set noaskquit

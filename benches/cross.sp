@@ -5,7 +5,6 @@
 * Rows of beam A's gain go to cross.csv; benches/cross_post.py reduces them.
 
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.inc
 
 .control
 set noaskquit

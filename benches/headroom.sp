@@ -1,4 +1,4 @@
-* headroom: device voltages under -15 dBm at 28 GHz, beam A state 4, beam B state 20
+* headroom: device voltages under -15 dBm at 28 GHz, every cell at its largest code magnitude
 * ---------------------------------------------------------------------------
 * headroom.sp    terminal voltages of every device under RF drive
 * ---------------------------------------------------------------------------
@@ -8,7 +8,6 @@
 * to any cell is probed without edits here.
 
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.inc
 
 * -15 dBm available from the 100 ohm source
 .param pin_dbm=-15
@@ -18,15 +17,55 @@
 set noaskquit
 setplot const
 .include $ROOT/codes/table_28.inc
-set band = 28
-.include $ROOT/benches/band_table.inc
+.include $ROOT/codes/table_39.inc
 
 op
 let lv_level = v(vlv)
 set lvl = "$&lv_level"
-set ka = 4
-set kb = 20
-.include $ROOT/benches/codes_set.inc
+
+* Every cell sits at the largest code magnitude of either table, where its
+* quad emitters sit highest. The I and Q cells may take different states.
+setplot const
+let mag_i = -1
+let mag_q = -1
+foreach band 28 39
+  .include $ROOT/benches/band_table.inc
+  let state = 0
+  while state lt 32
+    let mag = 8*ti3[state] + 4*ti2[state] + 2*ti1[state] + ti0[state]
+    if mag gt mag_i
+      let mag_i = mag
+      let ci0 = ti0[state]
+      let ci1 = ti1[state]
+      let ci2 = ti2[state]
+      let ci3 = ti3[state]
+      let ci4 = ti4[state]
+    end
+    let mag = 8*tq3[state] + 4*tq2[state] + 2*tq1[state] + tq0[state]
+    if mag gt mag_q
+      let mag_q = mag
+      let cq0 = tq0[state]
+      let cq1 = tq1[state]
+      let cq2 = tq2[state]
+      let cq3 = tq3[state]
+      let cq4 = tq4[state]
+    end
+    let state = state + 1
+  end
+end
+echo "code_magnitude_i = $&mag_i"
+echo "code_magnitude_q = $&mag_q"
+
+foreach bit 0 1 2 3 4
+  let level = $lvl*ci$bit
+  set value = "$&level"
+  alter @vai$bit[dc] = $value
+  alter @vbi$bit[dc] = $value
+  let level = $lvl*cq$bit
+  set value = "$&level"
+  alter @vaq$bit[dc] = $value
+  alter @vbq$bit[dc] = $value
+end
 
 listing e > headroom.lst
 

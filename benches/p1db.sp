@@ -6,7 +6,6 @@
 * p1db_wave.txt, which benches/p1db_post.py reduces.
 
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.inc
 
 * Gear integration, because the trapezoidal rule can stall on the HBT models
 .options method=gear

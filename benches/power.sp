@@ -33,14 +33,15 @@ meas tran pp_outap pp v(outap) from=95n to=100n
 meas tran pp_outan pp v(outan) from=95n to=100n
 meas tran pp_outbp pp v(outbp) from=95n to=100n
 meas tran pp_outbn pp v(outbn) from=95n to=100n
-meas tran pp_ai_e pp v(xdut.ai_e) from=95n to=100n
-meas tran pp_aq_e pp v(xdut.aq_e) from=95n to=100n
-meas tran pp_bi_e pp v(xdut.bi_e) from=95n to=100n
-meas tran pp_bq_e pp v(xdut.bq_e) from=95n to=100n
-meas tran pp_buf_e pp v(xdut.xbuf.tail) from=95n to=100n
+meas tran pp_ai_e pp v(xdut.xchan.ai_e) from=95n to=100n
+meas tran pp_aq_e pp v(xdut.xchan.aq_e) from=95n to=100n
+meas tran pp_bi_e pp v(xdut.xchan.bi_e) from=95n to=100n
+meas tran pp_bq_e pp v(xdut.xchan.bq_e) from=95n to=100n
+meas tran pp_buf_e pp v(xdut.xchan.xbuf.tail) from=95n to=100n
 meas tran pp_vb_in pp v(xdut.vb_in) from=95n to=100n
 meas tran pp_vb_buf pp v(xdut.vb_buf) from=95n to=100n
 meas tran pp_vb_cas pp v(xdut.vb_cas) from=95n to=100n
+meas tran pp_vb_cb pp v(xdut.vb_cb) from=95n to=100n
 meas tran pp_vref_d pp v(xdut.vref_d) from=95n to=100n
 meas tran pp_vcasn pp v(xdut.vcasn) from=95n to=100n
 meas tran pp_it_buf pp v(xdut.it_buf) from=95n to=100n
@@ -50,14 +51,14 @@ meas tran pp_idac_ai pp v(xdut.idac_ai) from=95n to=100n
 meas tran pp_idac_aq pp v(xdut.idac_aq) from=95n to=100n
 meas tran pp_idac_bi pp v(xdut.idac_bi) from=95n to=100n
 meas tran pp_idac_bq pp v(xdut.idac_bq) from=95n to=100n
-meas tran pp_ai_vp pp v(xdut.ai_vp) from=95n to=100n
-meas tran pp_ai_vn pp v(xdut.ai_vn) from=95n to=100n
-meas tran pp_aq_vp pp v(xdut.aq_vp) from=95n to=100n
-meas tran pp_aq_vn pp v(xdut.aq_vn) from=95n to=100n
-meas tran pp_bi_vp pp v(xdut.bi_vp) from=95n to=100n
-meas tran pp_bi_vn pp v(xdut.bi_vn) from=95n to=100n
-meas tran pp_bq_vp pp v(xdut.bq_vp) from=95n to=100n
-meas tran pp_bq_vn pp v(xdut.bq_vn) from=95n to=100n
+meas tran pp_ai_vp pp v(xdut.xchan.ai_vp) from=95n to=100n
+meas tran pp_ai_vn pp v(xdut.xchan.ai_vn) from=95n to=100n
+meas tran pp_aq_vp pp v(xdut.xchan.aq_vp) from=95n to=100n
+meas tran pp_aq_vn pp v(xdut.xchan.aq_vn) from=95n to=100n
+meas tran pp_bi_vp pp v(xdut.xchan.bi_vp) from=95n to=100n
+meas tran pp_bi_vn pp v(xdut.xchan.bi_vn) from=95n to=100n
+meas tran pp_bq_vp pp v(xdut.xchan.bq_vp) from=95n to=100n
+meas tran pp_bq_vn pp v(xdut.xchan.bq_vn) from=95n to=100n
 
 
 
@@ -65,7 +66,7 @@ meas tran pp_bq_vn pp v(xdut.bq_vn) from=95n to=100n
 let total_mw = 1e3*(p_vcc + p_lv + p_ref)
 print total_mw
 let worst = 0
-foreach node pp_outap pp_outan pp_outbp pp_outbn pp_ai_e pp_aq_e pp_bi_e pp_bq_e pp_buf_e pp_vb_in pp_vb_buf pp_vb_cas pp_vref_d pp_vcasn pp_it_buf pp_it_a pp_it_b pp_idac_ai pp_idac_aq pp_idac_bi pp_idac_bq pp_ai_vp pp_ai_vn pp_aq_vp pp_aq_vn pp_bi_vp pp_bi_vn pp_bq_vp pp_bq_vn
+foreach node pp_outap pp_outan pp_outbp pp_outbn pp_ai_e pp_aq_e pp_bi_e pp_bq_e pp_buf_e pp_vb_in pp_vb_buf pp_vb_cas pp_vb_cb pp_vref_d pp_vcasn pp_it_buf pp_it_a pp_it_b pp_idac_ai pp_idac_aq pp_idac_bi pp_idac_bq pp_ai_vp pp_ai_vn pp_aq_vp pp_aq_vn pp_bi_vp pp_bi_vn pp_bq_vp pp_bq_vn
   let value = $node
   if value gt worst
     let worst = value

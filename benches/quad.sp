@@ -7,7 +7,6 @@
 * filter tap, so one reading of the taps covers all four pairs.
 
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/nodeset.inc
 
 .control
 set noaskquit
@@ -22,8 +21,8 @@ set kb = 0
 .include $ROOT/benches/codes_set.inc
 
 ac lin 12 28e9 39e9
-let vi = v(xdut.ip) - v(xdut.in)
-let vq = v(xdut.qp) - v(xdut.qn)
+let vi = v(xdut.xchan.ip) - v(xdut.xchan.in)
+let vq = v(xdut.xchan.qp) - v(xdut.xchan.qn)
 let skew = 180/pi*(cph(vq) - cph(vi)) - 90
 let skew = skew - 360*floor((skew + 180)/360)
 let error_28_deg = abs(skew[0])

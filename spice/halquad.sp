@@ -1,14 +1,16 @@
 * ---------------------------------------------------------------------------
 * halquad.sp    top cell: dual-beam phase shifter channel
 * ---------------------------------------------------------------------------
-* Leaf cells come from their own files. The four inductors are lumped
-* models (hq_ind) outside the drawn core. Wire loads are estimates for the
-* schematic and go away net by net as blocks are drawn and extracted.
+* Leaf cells come from their own files. hq_chan is the channel without its
+* bias block. The four inductors are lumped models (hq_ind) outside the
+* drawn core. Wire loads are estimates for the schematic and go away net by
+* net as blocks are drawn and extracted.
 
-.subckt halquad RFIN_P RFIN_N OUTA_P OUTA_N OUTB_P OUTB_N
+.subckt hq_chan RFIN_P RFIN_N OUTA_P OUTA_N OUTB_P OUTB_N
 + AI4 AI3 AI2 AI1 AI0 AQ4 AQ3 AQ2 AQ1 AQ0
 + BI4 BI3 BI2 BI1 BI0 BQ4 BQ3 BQ2 BQ1 BQ0
-+ IREF VCC VDD_LV GND
++ it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
++ vb_in vb_buf vb_cas vb_cb vref_d vcasn VCC VDD_LV GND
 
 * ---------------------------------------------------------------------------
 * Signal path
@@ -16,8 +18,8 @@
 Xbuf  RFIN_P RFIN_N ppf_p ppf_n vb_buf vb_cas it_buf VCC GND hq_buf
 Xcore ppf_p ppf_n ip in qp qn
 +     ai_cp ai_cn ai_e aq_cp aq_cn aq_e bi_cp bi_cn bi_e bq_cp bq_cn bq_e GND hq_core
-Xvma  ai_cp ai_cn ai_e ai_vp ai_vn aq_cp aq_cn aq_e aq_vp aq_vn OUTA_P OUTA_N it_a VCC GND hq_vm
-Xvmb  bi_cp bi_cn bi_e bi_vp bi_vn bq_cp bq_cn bq_e bq_vp bq_vn OUTB_P OUTB_N it_b VCC GND hq_vm
+Xvma  ai_cp ai_cn ai_e ai_vp ai_vn aq_cp aq_cn aq_e aq_vp aq_vn OUTA_P OUTA_N it_a vb_cb VCC GND hq_vm
+Xvmb  bi_cp bi_cn bi_e bi_vp bi_vn bq_cp bq_cn bq_e bq_vp bq_vn OUTB_P OUTB_N it_b vb_cb VCC GND hq_vm
 
 * ---------------------------------------------------------------------------
 * Inductors
@@ -36,14 +38,6 @@ Xdai  AI4 AI3 AI2 AI1 AI0 ai_vp ai_vn vref_d idac_ai vcasn VDD_LV VCC GND hq_dac
 Xdaq  AQ4 AQ3 AQ2 AQ1 AQ0 aq_vp aq_vn vref_d idac_aq vcasn VDD_LV VCC GND hq_dac
 Xdbi  BI4 BI3 BI2 BI1 BI0 bi_vp bi_vn vref_d idac_bi vcasn VDD_LV VCC GND hq_dac
 Xdbq  BQ4 BQ3 BQ2 BQ1 BQ0 bq_vp bq_vn vref_d idac_bq vcasn VDD_LV VCC GND hq_dac
-
-* ---------------------------------------------------------------------------
-* Bias
-* ---------------------------------------------------------------------------
-* IREF and IREF_S are one net; the split exists so that the bias bench can
-* open the base-current compensation loop at the helper's base.
-Xbias IREF IREF it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
-+     vb_in vb_buf vb_cas vref_d vcasn VCC VDD_LV GND hq_bias
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads
@@ -93,4 +87,23 @@ Cw_outa_n OUTA_N GND 8f
 Cw_outb_p OUTB_P GND 8f
 Cw_outb_n OUTB_N GND 8f
 
+.ends hq_chan
+
+* ---------------------------------------------------------------------------
+* Top cell
+* ---------------------------------------------------------------------------
+* The bias block's loop ports are joined in pairs here (IREF, pass_g,
+* fol_g); the loop bench instances hq_chan and hq_bias with them apart.
+
+.subckt halquad RFIN_P RFIN_N OUTA_P OUTA_N OUTB_P OUTB_N
++ AI4 AI3 AI2 AI1 AI0 AQ4 AQ3 AQ2 AQ1 AQ0
++ BI4 BI3 BI2 BI1 BI0 BQ4 BQ3 BQ2 BQ1 BQ0
++ IREF VCC VDD_LV GND
+Xchan RFIN_P RFIN_N OUTA_P OUTA_N OUTB_P OUTB_N
++     AI4 AI3 AI2 AI1 AI0 AQ4 AQ3 AQ2 AQ1 AQ0
++     BI4 BI3 BI2 BI1 BI0 BQ4 BQ3 BQ2 BQ1 BQ0
++     it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
++     vb_in vb_buf vb_cas vb_cb vref_d vcasn VCC VDD_LV GND hq_chan
+Xbias IREF IREF pass_g pass_g fol_g fol_g it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
++     vb_in vb_buf vb_cas vb_cb vref_d vcasn VCC VDD_LV GND hq_bias
 .ends halquad

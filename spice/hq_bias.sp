@@ -2,9 +2,13 @@
 * hq_bias.sp    reference mirror, tail currents and bias levels
 * ---------------------------------------------------------------------------
 
-* VDD_LV is not used inside the cell.
-.subckt hq_bias IREF IREF_S ITAIL_BUF ITAIL_A ITAIL_B IDAC_AI IDAC_AQ IDAC_BI
-+ IDAC_BQ VB_IN VB_BUF VB_CAS VREF_D VCASN VCC VDD_LV GND
+* VDD_LV is not used inside the cell. Each feedback loop passes through a
+* pair of ports (IREF and IREF_S, EA_OUT and PASS_G, REP_C and FOL_G) that
+* the top cell joins, so the loop bench can break it with the channel's
+* loads in place.
+.subckt hq_bias IREF IREF_S EA_OUT PASS_G REP_C FOL_G ITAIL_BUF ITAIL_A ITAIL_B
++ IDAC_AI IDAC_AQ IDAC_BI IDAC_BQ VB_IN VB_BUF VB_CAS VB_CB VREF_D VCASN VCC
++ VDD_LV GND
 
 * ---------------------------------------------------------------------------
 * Input mirror with beta helper
@@ -19,81 +23,120 @@ Xqref   cref base eref GND npn13G2 Nx=1
 * 2 k: 0.2 V swamps the area mismatch
 Xrref   eref GND GND rppd w=2u l=15.4u b=0
 
-* beta helper, collector through 60 k: Vce near 1.1 V
+* beta helper. Its collector hangs from a PMOS diode about 1.4 V below VCC,
+* which keeps its base-collector junction off when cold and its Vce low when
+* the supply is high.
 Xqhelp  chelp IREF_S base GND npn13G2 Nx=1
-Xrhelp  VCC chelp GND rppd w=0.5u l=115u b=0
+Xphelp  chelp chelp VCC VCC sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 50 k: 20 uA keeps the helper fast
 Xrbleed base GND GND rppd w=0.5u l=96u b=0
 * 0.6 pF: dominant pole of the helper loop
 Xccomp  IREF GND cap_cmim w=20u l=20u
 
-* 100 uA into the PMOS reference
+* 100 uA into the constant PMOS reference
 Xqo1    co1 base eo1 GND npn13G2 Nx=1
 * 2 k, as the reference
 Xro1    eo1 GND GND rppd w=2u l=15.4u b=0
-* 5 k: Vce under 1.5 V at high VCC
-Xrco1   pref co1 GND rppd w=1u l=19.2u b=0
+* 7 k: Vce under 1.3 V at high VCC
+Xrco1   pref co1 GND rppd w=1u l=27u b=0
 
 * ---------------------------------------------------------------------------
-* PMOS mirror, 100 uA a unit
+* Constant PMOS mirror, 100 uA a unit
 * ---------------------------------------------------------------------------
 
 * unit, l 1u keeps the gate line fast at power-up
 Xpref   pref      pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* tail and DAC outputs
-Xptbuf  ITAIL_BUF pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpta    ITAIL_A   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xptb    ITAIL_B   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpdai   IDAC_AI   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpdaq   IDAC_AQ   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpdbi   IDAC_BI   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpdbq   IDAC_BQ   pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* internal: NMOS bias 100 uA, VCASN 400 uA, replica 750 uA
+* 200 uA into the summing node, 100 uA for the Vbe stack
+Xpsum   nsum      pref VCC VCC sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+Xpstk   vstk      pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* constant NMOS bias
 Xpnb    nbias     pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* VCASN, 400 uA
 Xpcasn  VCASN     pref VCC VCC sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-Xprep   xrep      pref VCC VCC sg13_hv_pmos w=75u l=1u ng=3 as=25.5p ad=25.5p ps=153.4u pd=153.4u
+* 50 uA lifts VB_BUF above VB_IN
+Xpbb    VB_BUF    pref VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* ---------------------------------------------------------------------------
+* Tail reference, 2 Iref - Vbe/R
+* ---------------------------------------------------------------------------
+
+* The Vbe/R share falls about 0.25 %/K, so the difference rises about as
+* fast as absolute temperature. It also rises with the rppd sheet value,
+* which gives the slow corners more current.
+
+* two stacked diodes at 100 uA: Vbe and 2 Vbe
+Xqs1    vstk vstk vs1 GND npn13G2 Nx=1
+Xqs2    vs1  vs1  GND GND npn13G2 Nx=1
+* follower, emitter at one Vbe
+Xqv     nsum vstk ev  GND npn13G2 Nx=1
+* 8 k: Vbe/R near 100 uA
+Xrv     ev   GND GND rppd w=1u l=30u b=0
+
+* summing diode, lifted by its source resistor so that Xqv stays out of
+* saturation at -40 C
+Xnsum   nsum  nsum ssum GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 6 k: 0.6 V lift
+Xrsum   ssum  GND GND rppd w=1u l=23u b=0
+Xnsumo  ptat  nsum sso  GND sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xrsumo  sso   GND GND rppd w=1u l=23u b=0
+
+* ---------------------------------------------------------------------------
+* Tail PMOS mirror, 100 uA a unit at 27 C
+* ---------------------------------------------------------------------------
+
+Xpptat  ptat      ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* modulator tails and DACs
+Xpta    ITAIL_A   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xptb    ITAIL_B   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpdai   IDAC_AI   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpdaq   IDAC_AQ   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpdbi   IDAC_BI   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpdbq   IDAC_BQ   ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* 750 uA input-pair replica, 100 uA tail-following NMOS bias
+Xprep   REP_C     ptat VCC VCC sg13_hv_pmos w=75u l=1u ng=3 as=25.5p ad=25.5p ps=153.4u pd=153.4u
+Xpnt    ntail     ptat VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ---------------------------------------------------------------------------
 * NMOS sinks, 10 uA per um of width
 * ---------------------------------------------------------------------------
 
-* 100 uA unit
+* constant unit
 Xnref   nbias  nbias GND GND sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 50 uA: reference resistor
-Xnr     rref   nbias GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 50 uA: sense chain
-Xns     sbot   nbias GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * 100 uA: error amplifier tail
-Xnt     tail   nbias GND GND sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* 50 uA: under the VB_IN follower
-Xnbin   VB_IN  nbias GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 60 uA: under the VB_CAS follower
-Xncas   VB_CAS nbias GND GND sg13_hv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+Xnt     etail  nbias GND GND sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 150 uA under the VB_IN follower, which also takes the 50 uA from VB_BUF
+Xnbin   VB_IN  nbias GND GND sg13_hv_nmos w=15u l=2u ng=2 as=5.1p ad=5.1p ps=31.36u pd=31.36u
+
+* tail-following unit
+Xnref2  ntail  ntail GND GND sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 400 uA: VB_CB drop, rising with temperature
+Xncb    VB_CB  ntail GND GND sg13_hv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 
 * ---------------------------------------------------------------------------
 * VB_IN, replica of one input-pair device
 * ---------------------------------------------------------------------------
 
-* 1 k: replica Vce near the pair's 1.1 V, so self-heating matches
-Xrcrep  xrep crep GND rppd w=2u l=7.7u b=0
+* 1 k: replica Vce near the pair's
+Xrcrep  REP_C crep GND rppd w=2u l=7.7u b=0
 * Nx 1 at 0.75 mA, as each pair instance
 Xqrep   crep VB_IN erep GND npn13G2 Nx=1
-* 400 ohm: 0.30 V for the tail and degeneration
-Xrerep  erep GND GND rppd w=4u l=6.15u b=0
+* 350 ohm: 0.26 V for the tail and degeneration
+Xrerep  erep GND GND rppd w=4u l=5.35u b=0
 * follower, near 0.8 V Vgs at 150 uA
-Xmfol   VCC xrep VB_IN GND sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
+Xmfol   VCC FOL_G VB_IN GND sg13_hv_nmos w=40u l=0.5u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
 
 * 2 x 5 pF: dominant pole of the replica loop. Half of it returns to VCC so
 * that the follower gate starts near its working level at power-up.
-Xcrep1  xrep VCC cap_cmim w=57u l=57u
-Xcrep2  xrep GND cap_cmim w=57u l=57u
+Xcrep1  REP_C VCC cap_cmim w=57u l=57u
+Xcrep2  REP_C GND cap_cmim w=57u l=57u
 * 5 pF bypass
 Xcbin   VB_IN GND cap_cmim w=57u l=57u
 
-* 200 ohm: buffer bases kept off the tap node, 6 mV at 30 uA
-Xrbuf   VB_IN VB_BUF GND rppd w=2u l=1.54u b=0
+* 4 k: VB_BUF 0.2 V above VB_IN, for the buffer tail's drain
+Xrbuf   VB_BUF VB_IN GND rppd w=1u l=15.3u b=0
 * 2 pF bypass
 Xcbbuf  VB_BUF GND cap_cmim w=36u l=36u
 
@@ -101,49 +144,77 @@ Xcbbuf  VB_BUF GND cap_cmim w=36u l=36u
 * VREF_D regulator
 * ---------------------------------------------------------------------------
 
-* The loop holds VREF_D - 1.7 Vbe at VCC - 1.42 V, so d = VCC - VREF_D
-* rises about 1.9 mV/K. When cold the target falls below zero and the pass
-* device is driven fully on.
+* VREF_D is held at VB_IN + Vbe + allowance, so the input pairs keep the
+* allowance as Vce at every supply and temperature and the supply spread
+* lands on the quads. The allowance is a current of Vbe/R plus
+* Vt ln(16)/R in an rppd, so it is flat with temperature and free of the
+* sheet spread.
 
-* reference, 28.9 k at 50 uA
-Xrr     VCC rref GND rppd w=1u l=111u b=0
+* sense chain: diode at the DAC loads' Vbe, then the allowance
+Xqsd    VREF_D VREF_D sd1 GND npn13G2 Nx=1
+* 17 k: 0.85 V allowance at 50 uA
+Xrall   sd1   sense GND rppd w=1u l=65u b=0
+* 50 uA sink, mirrored from the flat current below
+Xnsns   sense nflat GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* sense chain: two diodes at 30 uA, divider at 20 uA taps 0.85 of 2 Vbe
-Xqd1    VREF_D VREF_D nd1 GND npn13G2 Nx=1
-Xqd2    nd1 nd1 sbot GND npn13G2 Nx=1
-* 4.2 k: VB_CAS tap
-Xrt1    VREF_D tcas GND rppd w=1u l=16u b=0
-* 60.8 k
-Xrt2    tcas sense GND rppd w=1u l=234u b=0
-* 11.5 k
-Xrbot   sense sbot GND rppd w=1u l=44u b=0
-* 0.3 pF: cancels the divider pole
-Xcff    tcas sense cap_cmim w=14u l=14u
+* Both halves sink from a PMOS diode near VCC, because the Vbe/R device's
+* base sits 2 Vbe up and would saturate on the sense node.
+Xpflat  pflat pflat VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xpflo   nflat pflat VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xnflat  nflat nflat GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* The buffer's tail and its cascode drop take the flat current, so its load
+* drop and VB_CAS's drop are the same current in rppd and track over the
+* sheet spread and temperature.
+Xptbuf  ITAIL_BUF pflat VCC VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 200 uA: VB_CAS drop
+Xncas   VB_CAS nflat GND GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+
+* Vbe/R half, 25 uA
+Xqa     pflat vstk ea GND npn13G2 Nx=1
+* 32 k
+Xra     ea    GND GND rppd w=1u l=123u b=0
+
+* Vt ln(16)/R half, 25 uA: four devices at a quarter of the stack's
+* current; 30 k holds their Vce near 1.1 V
+Xrcb2   pflat cb GND rppd w=1u l=115u b=0
+Xqb1    cb    vs1 eb GND npn13G2 Nx=1
+Xqb2    cb    vs1 eb GND npn13G2 Nx=1
+Xqb3    cb    vs1 eb GND npn13G2 Nx=1
+Xqb4    cb    vs1 eb GND npn13G2 Nx=1
+* 2.9 k
+Xrb     eb    GND GND rppd w=1u l=11u b=0
 
 * error amplifier, 100 uA tail
-Xma     da   sense tail GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
-Xmb     gate rref  tail GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+Xma     da   sense etail GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+Xmb     EA_OUT VB_IN etail GND sg13_hv_nmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 Xpa     da   da    VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xpb     gate da    VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpb     EA_OUT da    VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* pass device: 4 mA at about 25 mV when cold
-Xppass  VREF_D gate VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=100 as=340p ad=340p ps=2068u pd=2068u
+* pass device: 4.5 mA with 0.1 V across it at slow_cold
+Xppass  VREF_D PASS_G VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=100 as=340p ad=340p ps=2068u pd=2068u
 * 0.9 pF Miller: holds the unity-gain frequency as the pass device changes region
-Xcmill  gate VREF_D cap_cmim w=25u l=25u
+Xcmill  PASS_G VREF_D cap_cmim w=25u l=25u
 
-* 2 x 5 pF bypass. It returns to ground because a return to VCC lets the
-* load pull VREF_D down while the gate still follows VCC at power-up.
+* 2 x 5 pF bypass to ground
 Xcbd1   VREF_D GND cap_cmim w=57u l=57u
 Xcbd2   VREF_D GND cap_cmim w=57u l=57u
 
 * ---------------------------------------------------------------------------
-* VB_CAS follower
+* VB_CAS and VB_CB, below VCC
 * ---------------------------------------------------------------------------
 
-* Nx 2 at 60 uA, the density of the sense diodes
-Xqcas   VCC tcas VB_CAS GND npn13G2 Nx=2
+* VB_CAS: 200 uA in 4.65 k, 0.93 V below VCC, so the buffer cascode's Vce
+* is one Vbe plus the drop less the load's 0.66 V.
+Xrcas   VCC   VB_CAS GND rppd w=1u l=17.7u b=0
 * 2 pF to VCC
 Xccas   VB_CAS VCC cap_cmim w=36u l=36u
+
+* VB_CB: 400 uA rising with temperature in 550 ohm, 0.22 V at 27 C, keeps
+* the combiners' base-collector junctions off at the output swing when hot
+Xrcb    VCC   VB_CB GND rppd w=4u l=8.2u b=0
+* 5 pF to VCC
+Xccb    VB_CB VCC cap_cmim w=57u l=57u
 
 * ---------------------------------------------------------------------------
 * VCASN

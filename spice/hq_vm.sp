@@ -6,7 +6,7 @@
 * tails below. Both cells sum at the combiner emitters EP and EN.
 
 .subckt hq_vm I_CP I_CN I_E I_VCTLP I_VCTLN Q_CP Q_CN Q_E Q_VCTLP Q_VCTLN
-+ OUT_P OUT_N ITAIL VCC GND
++ OUT_P OUT_N ITAIL VB_CB VCC GND
 
 * ---------------------------------------------------------------------------
 * Tails
@@ -22,53 +22,51 @@ XCT  ITAIL GND cap_cmim w=20u l=20u                                             
 * ---------------------------------------------------------------------------
 * Switching quads
 * ---------------------------------------------------------------------------
-* Self-heating is off (selft=0) in every HBT of this cell, quads and
-* combiners alike, as in hq_core's input pairs, to keep the channel's
-* operating point solvable.
-*
 * Every quad transistor is three separate Nx2 instances, 1.5 mA mean, so it
 * runs at 0.25 mA per Nx like the DAC's diode loads. A positive code pulls
 * more current from VCTLP, so VCTLN rises and the C_P current goes to EP.
 
 * I cell
-XQia1 EP I_VCTLN  I_CP  GND npn13G2 Nx=2 selft=0  $ Nx2, 0.5 mA mean: 0.25 mA per Nx
-XQia2 EP I_VCTLN  I_CP  GND npn13G2 Nx=2 selft=0
-XQia3 EP I_VCTLN  I_CP  GND npn13G2 Nx=2 selft=0
-XQib1 EN I_VCTLP  I_CP  GND npn13G2 Nx=2 selft=0
-XQib2 EN I_VCTLP  I_CP  GND npn13G2 Nx=2 selft=0
-XQib3 EN I_VCTLP  I_CP  GND npn13G2 Nx=2 selft=0
-XQic1 EP I_VCTLP  I_CN  GND npn13G2 Nx=2 selft=0
-XQic2 EP I_VCTLP  I_CN  GND npn13G2 Nx=2 selft=0
-XQic3 EP I_VCTLP  I_CN  GND npn13G2 Nx=2 selft=0
-XQid1 EN I_VCTLN  I_CN  GND npn13G2 Nx=2 selft=0
-XQid2 EN I_VCTLN  I_CN  GND npn13G2 Nx=2 selft=0
-XQid3 EN I_VCTLN  I_CN  GND npn13G2 Nx=2 selft=0
+XQia1 EP I_VCTLN  I_CP  GND npn13G2 Nx=2  $ Nx2, 0.5 mA mean: 0.25 mA per Nx
+XQia2 EP I_VCTLN  I_CP  GND npn13G2 Nx=2
+XQia3 EP I_VCTLN  I_CP  GND npn13G2 Nx=2
+XQib1 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQib2 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQib3 EN I_VCTLP  I_CP  GND npn13G2 Nx=2
+XQic1 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQic2 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQic3 EP I_VCTLP  I_CN  GND npn13G2 Nx=2
+XQid1 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
+XQid2 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
+XQid3 EN I_VCTLN  I_CN  GND npn13G2 Nx=2
 
 * Q cell
-XQqa1 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqa2 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqa3 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqb1 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqb2 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqb3 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2 selft=0
-XQqc1 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2 selft=0
-XQqc2 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2 selft=0
-XQqc3 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2 selft=0
-XQqd1 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2 selft=0
-XQqd2 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2 selft=0
-XQqd3 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2 selft=0
+XQqa1 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqa2 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqa3 EP Q_VCTLN  Q_CP  GND npn13G2 Nx=2
+XQqb1 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqb2 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqb3 EN Q_VCTLP  Q_CP  GND npn13G2 Nx=2
+XQqc1 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqc2 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqc3 EP Q_VCTLP  Q_CN  GND npn13G2 Nx=2
+XQqd1 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
+XQqd2 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
+XQqd3 EN Q_VCTLN  Q_CN  GND npn13G2 Nx=2
 
 * ---------------------------------------------------------------------------
 * Combiner
 * ---------------------------------------------------------------------------
-* Bases on VCC: the RF ground is the supply itself, and the combiner's Vce is
-* one Vbe less the output swing.
+* Bases on VB_CB, a little below VCC, so the base-collector junctions stay
+* off at the output swing. The local bypass is the stage's RF ground.
 
-XQcp1 OUT_P VCC EP GND npn13G2 Nx=4 selft=0  $ Nx4 at 2 mA: 0.5 mA per Nx, fT near 250 GHz
-XQcp2 OUT_P VCC EP GND npn13G2 Nx=4 selft=0
-XQcp3 OUT_P VCC EP GND npn13G2 Nx=4 selft=0
-XQcn1 OUT_N VCC EN GND npn13G2 Nx=4 selft=0
-XQcn2 OUT_N VCC EN GND npn13G2 Nx=4 selft=0
-XQcn3 OUT_N VCC EN GND npn13G2 Nx=4 selft=0
+XQcp1 OUT_P VB_CB EP GND npn13G2 Nx=4  $ Nx4 at 2 mA: 0.5 mA per Nx, fT near 250 GHz
+XQcp2 OUT_P VB_CB EP GND npn13G2 Nx=4
+XQcp3 OUT_P VB_CB EP GND npn13G2 Nx=4
+XQcn1 OUT_N VB_CB EN GND npn13G2 Nx=4
+XQcn2 OUT_N VB_CB EN GND npn13G2 Nx=4
+XQcn3 OUT_N VB_CB EN GND npn13G2 Nx=4
+XCB1  VB_CB VCC cap_cmim w=36u l=36u  $ 2 pF: 2.8 ohm at 28 GHz
+XCB2  VB_CB GND cap_cmim w=36u l=36u  $ 2 pF, half to each rail
 
 .ends hq_vm

@@ -268,21 +268,24 @@ def read_characterisation(path):
             for beam in BEAMS for band in BANDS}
 
 
-def read_sweep(path):
-    """State sweeps: {(beam, band): ([32 gains], [32 noise figures in dB])}."""
-    columns = ("beam", "state", "freq_ghz", "gain_re", "gain_im", "nf_db")
+def read_sweep(path, noise=True):
+    """State sweeps: {(beam, band): ([32 gains], [32 noise figures in dB])}.
+
+    Without noise the file has no nf_db column and the noise lists are empty.
+    """
+    columns = ("beam", "state", "freq_ghz", "gain_re", "gain_im") + (("nf_db",) if noise else ())
     table = {}
     for number, row in _rows(path, columns):
         beam = _label(path, number, row, "beam", BEAMS)
         state = _integer(path, number, row, "state", range(STATES))
         band = _band(path, number, row)
-        value = (_gain(path, number, row), _number(path, number, row, "nf_db"))
-        _store(path, number, table, (beam, state, band), value)
+        figure = _number(path, number, row, "nf_db") if noise else None
+        _store(path, number, table, (beam, state, band), (_gain(path, number, row), figure))
 
     keys = [(beam, state, band) for beam in BEAMS for band in BANDS for state in range(STATES)]
     _require(path, table, keys, ("beam", "state", "freq_ghz"))
     return {(beam, band): ([table[(beam, state, band)][1][0] for state in range(STATES)],
-                           [table[(beam, state, band)][1][1] for state in range(STATES)])
+                           [table[(beam, state, band)][1][1] for state in range(STATES)] if noise else [])
             for beam in BEAMS for band in BANDS}
 
 
