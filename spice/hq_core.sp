@@ -47,74 +47,74 @@ XC23 QN   s180 cap_cmim w=3.5u l=3.5u
 
 * A beam, I cell
 XQaip1 AI_CP  IP  eaip1   GND npn13G2 Nx=1 selft=0  $ Nx1 at 0.75 mA: fT 285 GHz
-XRaip1 eaip1   AI_E   GND rppd w=8u l=0.4u b=0  $ 22 ohm: 5.4 ohm a side, gain before linearity
+XRaip1 eaip1   AI_E   GND rppd w=9.2u l=0.5u b=0  $ 22 ohm: 5.4 ohm a side, gain before linearity; l at the kit's least
 XQaip2 AI_CP  IP  eaip2   GND npn13G2 Nx=1 selft=0
-XRaip2 eaip2   AI_E   GND rppd w=8u l=0.4u b=0
+XRaip2 eaip2   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQaip3 AI_CP  IP  eaip3   GND npn13G2 Nx=1 selft=0
-XRaip3 eaip3   AI_E   GND rppd w=8u l=0.4u b=0
+XRaip3 eaip3   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQaip4 AI_CP  IP  eaip4   GND npn13G2 Nx=1 selft=0
-XRaip4 eaip4   AI_E   GND rppd w=8u l=0.4u b=0
+XRaip4 eaip4   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQain1 AI_CN  IN  eain1   GND npn13G2 Nx=1 selft=0
-XRain1 eain1   AI_E   GND rppd w=8u l=0.4u b=0
+XRain1 eain1   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQain2 AI_CN  IN  eain2   GND npn13G2 Nx=1 selft=0
-XRain2 eain2   AI_E   GND rppd w=8u l=0.4u b=0
+XRain2 eain2   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQain3 AI_CN  IN  eain3   GND npn13G2 Nx=1 selft=0
-XRain3 eain3   AI_E   GND rppd w=8u l=0.4u b=0
+XRain3 eain3   AI_E   GND rppd w=9.2u l=0.5u b=0
 XQain4 AI_CN  IN  eain4   GND npn13G2 Nx=1 selft=0
-XRain4 eain4   AI_E   GND rppd w=8u l=0.4u b=0
+XRain4 eain4   AI_E   GND rppd w=9.2u l=0.5u b=0
 
 * A beam, Q cell
 XQaqp1 AQ_CP  QP  eaqp1   GND npn13G2 Nx=1 selft=0
-XRaqp1 eaqp1   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqp1 eaqp1   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqp2 AQ_CP  QP  eaqp2   GND npn13G2 Nx=1 selft=0
-XRaqp2 eaqp2   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqp2 eaqp2   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqp3 AQ_CP  QP  eaqp3   GND npn13G2 Nx=1 selft=0
-XRaqp3 eaqp3   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqp3 eaqp3   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqp4 AQ_CP  QP  eaqp4   GND npn13G2 Nx=1 selft=0
-XRaqp4 eaqp4   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqp4 eaqp4   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqn1 AQ_CN  QN  eaqn1   GND npn13G2 Nx=1 selft=0
-XRaqn1 eaqn1   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqn1 eaqn1   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqn2 AQ_CN  QN  eaqn2   GND npn13G2 Nx=1 selft=0
-XRaqn2 eaqn2   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqn2 eaqn2   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqn3 AQ_CN  QN  eaqn3   GND npn13G2 Nx=1 selft=0
-XRaqn3 eaqn3   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqn3 eaqn3   AQ_E   GND rppd w=9.2u l=0.5u b=0
 XQaqn4 AQ_CN  QN  eaqn4   GND npn13G2 Nx=1 selft=0
-XRaqn4 eaqn4   AQ_E   GND rppd w=8u l=0.4u b=0
+XRaqn4 eaqn4   AQ_E   GND rppd w=9.2u l=0.5u b=0
 
 * B beam, I cell
 XQbip1 BI_CP  IP  ebip1   GND npn13G2 Nx=1 selft=0
-XRbip1 ebip1   BI_E   GND rppd w=8u l=0.4u b=0
+XRbip1 ebip1   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbip2 BI_CP  IP  ebip2   GND npn13G2 Nx=1 selft=0
-XRbip2 ebip2   BI_E   GND rppd w=8u l=0.4u b=0
+XRbip2 ebip2   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbip3 BI_CP  IP  ebip3   GND npn13G2 Nx=1 selft=0
-XRbip3 ebip3   BI_E   GND rppd w=8u l=0.4u b=0
+XRbip3 ebip3   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbip4 BI_CP  IP  ebip4   GND npn13G2 Nx=1 selft=0
-XRbip4 ebip4   BI_E   GND rppd w=8u l=0.4u b=0
+XRbip4 ebip4   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbin1 BI_CN  IN  ebin1   GND npn13G2 Nx=1 selft=0
-XRbin1 ebin1   BI_E   GND rppd w=8u l=0.4u b=0
+XRbin1 ebin1   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbin2 BI_CN  IN  ebin2   GND npn13G2 Nx=1 selft=0
-XRbin2 ebin2   BI_E   GND rppd w=8u l=0.4u b=0
+XRbin2 ebin2   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbin3 BI_CN  IN  ebin3   GND npn13G2 Nx=1 selft=0
-XRbin3 ebin3   BI_E   GND rppd w=8u l=0.4u b=0
+XRbin3 ebin3   BI_E   GND rppd w=9.2u l=0.5u b=0
 XQbin4 BI_CN  IN  ebin4   GND npn13G2 Nx=1 selft=0
-XRbin4 ebin4   BI_E   GND rppd w=8u l=0.4u b=0
+XRbin4 ebin4   BI_E   GND rppd w=9.2u l=0.5u b=0
 
 * B beam, Q cell
 XQbqp1 BQ_CP  QP  ebqp1   GND npn13G2 Nx=1 selft=0
-XRbqp1 ebqp1   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqp1 ebqp1   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqp2 BQ_CP  QP  ebqp2   GND npn13G2 Nx=1 selft=0
-XRbqp2 ebqp2   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqp2 ebqp2   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqp3 BQ_CP  QP  ebqp3   GND npn13G2 Nx=1 selft=0
-XRbqp3 ebqp3   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqp3 ebqp3   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqp4 BQ_CP  QP  ebqp4   GND npn13G2 Nx=1 selft=0
-XRbqp4 ebqp4   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqp4 ebqp4   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqn1 BQ_CN  QN  ebqn1   GND npn13G2 Nx=1 selft=0
-XRbqn1 ebqn1   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqn1 ebqn1   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqn2 BQ_CN  QN  ebqn2   GND npn13G2 Nx=1 selft=0
-XRbqn2 ebqn2   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqn2 ebqn2   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqn3 BQ_CN  QN  ebqn3   GND npn13G2 Nx=1 selft=0
-XRbqn3 ebqn3   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqn3 ebqn3   BQ_E   GND rppd w=9.2u l=0.5u b=0
 XQbqn4 BQ_CN  QN  ebqn4   GND npn13G2 Nx=1 selft=0
-XRbqn4 ebqn4   BQ_E   GND rppd w=8u l=0.4u b=0
+XRbqn4 ebqn4   BQ_E   GND rppd w=9.2u l=0.5u b=0
 
 .ends hq_core
