@@ -3,10 +3,13 @@
 # ---------------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+KLAYOUT_PATH  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_ARGS     ?=
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ codes test pytest signoff blocks p1db corners core model clean
+.PHONY: typ codes test pytest signoff blocks p1db corners core core-gds core-plot model clean
 
 # ---------------------------------------------------------------------------
 # Channel at typical
@@ -35,7 +38,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: core-gds
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
@@ -60,9 +63,25 @@ p1db:
 	@cat results/p1db.txt
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+# core-gds writes build/gds/hq_core.gds from spice/hq_core.sp; core signs it
+# off and runs the channel's quadrature bench on its extraction. CORE_ARGS
+# passes sign-off options, such as -j 2 on a shared machine.
+core-gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py
+
+core: core-gds
+	$(SIGNOFF) run signoff/hq_core.toml $(CORE_ARGS)
+	$(SIGNOFF) sim signoff/halquad.toml quad --corner tt --samples 0 $(CORE_ARGS)
+
+core-plot: core-gds
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/hq_core.gds doc/core_layout.png
+
+# ---------------------------------------------------------------------------
 # Not built yet
 # ---------------------------------------------------------------------------
-corners core model:
+corners model:
 	@echo "make $@ is not built yet; see signoff/pending" >&2; exit 1
 
 clean:
