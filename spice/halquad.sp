@@ -50,16 +50,12 @@ Xbias IREF IREF it_buf it_a it_b idac_ai idac_aq idac_bi idac_bq
 * ---------------------------------------------------------------------------
 * Routing at about 0.1 fF/um on upper metal, plus cap_cmim bottom plates
 * at about 0.03 fF/um2 where a MIM sits on the net.
+* The filter outputs carry none: the drawn core's extraction holds their
+* wiring from the filter to the input-pair bases.
 
 * buffer to filter: 40 um each, and the 0.5 pF coupling caps' bottom plates
 Cw_ppf_p ppf_p GND 14f
 Cw_ppf_n ppf_n GND 14f
-
-* filter outputs to the shunt inductor taps: 60 um each
-Cw_ip ip GND 6f
-Cw_in in GND 6f
-Cw_qp qp GND 6f
-Cw_qn qn GND 6f
 
 * input-pair collectors to the quad emitters: 50 um each
 Cw_ai_cp ai_cp GND 5f
