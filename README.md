@@ -55,7 +55,7 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make p1db` records the compression of beam A at state 0 and 28 GHz in results/p1db.txt. `make blocks` runs the block benches under benches/blocks/ by hand. `make corners`, `make core` and `make model` are not built yet and say so.
+`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make p1db` records the compression of beam A at state 0 and 28 GHz in results/p1db.txt. `make blocks` runs the block benches under benches/blocks/ by hand. `make core` draws the core (build/gds/hq_core.gds), signs it off with signoff/hq_core.toml and runs the quad bench on its extraction; doc/core.md describes the layout. `make corners` and `make model` are not built yet and say so.
 
 ## 4. Tools
 
@@ -67,6 +67,7 @@ The project needs the following tools on the machine.
 | ngspice 45 | every bench, with the kit's OSDI models |
 | IHP SG13G2 kit under PDK_ROOT | device models (npn13G2, sg13_lv, sg13_hv, rppd, cap_cmim) |
 | Python 3.11 and pytest 8.3.4 | the code chooser, bench reductions and their tests |
+| KLayout 0.30 Python module ($PYTHON_EXE) | layout/core.py and layout/plot.py, with the kit's PCells |
 
 Only the last line of `signoff run`, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, and is not signed off.
 
@@ -82,6 +83,7 @@ The repository is laid out as follows.
 | benches/ | channel benches and their post scripts; benches/blocks/ holds the block benches |
 | codes/ | generated state tables and their ngspice includes |
 | tools/ | the code chooser, the shared reductions, the block run script |
+| layout/ | the KLayout script that draws hq_core, and the one that pictures it |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review table and the design notes |
