@@ -33,11 +33,11 @@ meas tran pp_outap pp v(outap) from=95n to=100n
 meas tran pp_outan pp v(outan) from=95n to=100n
 meas tran pp_outbp pp v(outbp) from=95n to=100n
 meas tran pp_outbn pp v(outbn) from=95n to=100n
-meas tran pp_ai_e pp v(xdut.xchan.ai_e) from=95n to=100n
-meas tran pp_aq_e pp v(xdut.xchan.aq_e) from=95n to=100n
-meas tran pp_bi_e pp v(xdut.xchan.bi_e) from=95n to=100n
-meas tran pp_bq_e pp v(xdut.xchan.bq_e) from=95n to=100n
-meas tran pp_buf_e pp v(xdut.xchan.xbuf.tail) from=95n to=100n
+meas tran pp_ai_e pp v(xdut.ai_e) from=95n to=100n
+meas tran pp_aq_e pp v(xdut.aq_e) from=95n to=100n
+meas tran pp_bi_e pp v(xdut.bi_e) from=95n to=100n
+meas tran pp_bq_e pp v(xdut.bq_e) from=95n to=100n
+meas tran pp_buf_e pp v(xdut.xfront.xbuf.tail) from=95n to=100n
 meas tran pp_vb_in pp v(xdut.vb_in) from=95n to=100n
 meas tran pp_vb_buf pp v(xdut.vb_buf) from=95n to=100n
 meas tran pp_vb_cas pp v(xdut.vb_cas) from=95n to=100n
@@ -51,14 +51,14 @@ meas tran pp_idac_ai pp v(xdut.idac_ai) from=95n to=100n
 meas tran pp_idac_aq pp v(xdut.idac_aq) from=95n to=100n
 meas tran pp_idac_bi pp v(xdut.idac_bi) from=95n to=100n
 meas tran pp_idac_bq pp v(xdut.idac_bq) from=95n to=100n
-meas tran pp_ai_vp pp v(xdut.xchan.ai_vp) from=95n to=100n
-meas tran pp_ai_vn pp v(xdut.xchan.ai_vn) from=95n to=100n
-meas tran pp_aq_vp pp v(xdut.xchan.aq_vp) from=95n to=100n
-meas tran pp_aq_vn pp v(xdut.xchan.aq_vn) from=95n to=100n
-meas tran pp_bi_vp pp v(xdut.xchan.bi_vp) from=95n to=100n
-meas tran pp_bi_vn pp v(xdut.xchan.bi_vn) from=95n to=100n
-meas tran pp_bq_vp pp v(xdut.xchan.bq_vp) from=95n to=100n
-meas tran pp_bq_vn pp v(xdut.xchan.bq_vn) from=95n to=100n
+meas tran pp_ai_vp pp v(xdut.xback.ai_vp) from=95n to=100n
+meas tran pp_ai_vn pp v(xdut.xback.ai_vn) from=95n to=100n
+meas tran pp_aq_vp pp v(xdut.xback.aq_vp) from=95n to=100n
+meas tran pp_aq_vn pp v(xdut.xback.aq_vn) from=95n to=100n
+meas tran pp_bi_vp pp v(xdut.xback.bi_vp) from=95n to=100n
+meas tran pp_bi_vn pp v(xdut.xback.bi_vn) from=95n to=100n
+meas tran pp_bq_vp pp v(xdut.xback.bq_vp) from=95n to=100n
+meas tran pp_bq_vn pp v(xdut.xback.bq_vn) from=95n to=100n
 
 
 

@@ -21,8 +21,8 @@ set kb = 0
 .include $ROOT/benches/codes_set.inc
 
 ac lin 12 28e9 39e9
-let vi = v(xdut.xchan.ip) - v(xdut.xchan.in)
-let vq = v(xdut.xchan.qp) - v(xdut.xchan.qn)
+let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
+let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
 let skew = 180/pi*(cph(vq) - cph(vi)) - 90
 let skew = skew - 360*floor((skew + 180)/360)
 let error_28_deg = abs(skew[0])

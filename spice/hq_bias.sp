@@ -193,8 +193,8 @@ Xpb     EA_OUT da    VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.
 
 * pass device: 4.5 mA with 0.1 V across it at slow_cold
 Xppass  VREF_D PASS_G VCC VCC sg13_hv_pmos w=1000u l=0.45u ng=100 as=340p ad=340p ps=2068u pd=2068u
-* 0.9 pF Miller: holds the unity-gain frequency as the pass device changes region
-Xcmill  PASS_G VREF_D cap_cmim w=25u l=25u
+* 2.7 pF Miller: sets the dominant pole, 45 degrees or more at every corner
+Xcmill  PASS_G VREF_D cap_cmim w=43u l=43u
 
 * 2 x 5 pF bypass to ground
 Xcbd1   VREF_D GND cap_cmim w=57u l=57u

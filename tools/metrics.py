@@ -332,3 +332,47 @@ def post(script, file_name, read, figures, arguments, environment):
     for name, value in figures(data):
         print(figure_line(name, value))
     return 0
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def return_ratio(vret, vfwd, iret):
+    """Tian's return ratio from a voltage injection (the return and forward
+    node voltages, source from return to forward) and a current injection
+    (the current through the voltage source) at one frequency."""
+    tv = -vret / vfwd
+    ti = -iret / (iret + 1)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def unity_margin(frequencies, ratios):
+    """(unity-gain frequency, phase margin in degrees) at the first fall of
+    |T| through 1. The phase is unwrapped from the first point, and the
+    margin is 180 degrees plus the phase, wrapped into (-180, 180]."""
+    if len(frequencies) != len(ratios) or len(frequencies) < 2:
+        raise ValueError("need two or more points of frequency and return ratio")
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise ValueError("frequencies do not rise")
+    magnitudes = [abs(ratio) for ratio in ratios]
+    if magnitudes[0] <= 1:
+        raise ValueError(f"loop gain is {magnitudes[0]:.3g} at the first point, not above 1")
+
+    phases = [math.degrees(cmath.phase(ratios[0]))]
+    for ratio in ratios[1:]:
+        step = math.degrees(cmath.phase(ratio)) - phases[-1]
+        phases.append(phases[-1] + step - 360 * round(step / 360))
+
+    for index in range(1, len(magnitudes)):
+        if magnitudes[index - 1] > 1 >= magnitudes[index]:
+            # interpolate on log frequency and log magnitude
+            low, high = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            share = low / (low - high)
+            log_frequency = math.log(frequencies[index - 1]) + share * (
+                math.log(frequencies[index]) - math.log(frequencies[index - 1]))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            margin = 180 + phase
+            margin -= 360 * math.floor((margin + 180) / 360)
+            return math.exp(log_frequency), margin
+    raise ValueError("loop gain never falls through 1")
