@@ -9,7 +9,7 @@ CORE_ARGS     ?=
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ codes test pytest signoff blocks p1db corners core core-gds core-plot model clean
+.PHONY: typ codes test pytest signoff blocks p1db crossed corners core core-gds core-plot model clean
 
 # ---------------------------------------------------------------------------
 # Channel at typical
@@ -61,6 +61,25 @@ p1db:
 	{ echo "# make p1db: schematic, corner tt, beam A state 0, $$(date -u +%Y-%m-%d)"; \
 	  cat build/signoff/halquad.sim.p1db/spec/p1db/tt/post.log; } > results/p1db.txt
 	@cat results/p1db.txt
+
+# ---------------------------------------------------------------------------
+# Crossed corners, once, outside CI
+# ---------------------------------------------------------------------------
+CROSSED         := slow_cold_high fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot
+CROSSED_BENCHES := quad headroom bias power sweep
+
+crossed: core-gds
+	@mkdir -p results build/crossed
+	@for corner in $(CROSSED); do ( for bench in $(CROSSED_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  $(SIGNOFF) sim benches/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/crossed/$$corner.$$bench > build/crossed/$$corner.$$bench.log 2>&1; \
+	  grep -E "^$$bench $$corner|^row |rror" build/crossed/$$corner.$$bench.log; \
+	done > build/crossed/$$corner.txt; echo "crossed: $$corner done" ) & done; wait
+	@{ echo "# make crossed: $(CROSSED_BENCHES) at the crossed corners of benches/crossed.toml, no mismatch, $$(date -u +%Y-%m-%d)"; \
+	  echo "# hq_core is its extraction (capacitance only); the other blocks are schematic"; \
+	  for corner in $(CROSSED); do cat build/crossed/$$corner.txt; done; } > results/crossed.txt
+	@cat results/crossed.txt
 
 # ---------------------------------------------------------------------------
 # Drawn core

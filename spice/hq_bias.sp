@@ -54,8 +54,6 @@ Xpstk   vstk      pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=2
 Xpnb    nbias     pref VCC VCC sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * VCASN, 400 uA
 Xpcasn  VCASN     pref VCC VCC sg13_hv_pmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u
-* 50 uA lifts VB_BUF above VB_IN
-Xpbb    VB_BUF    pref VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ---------------------------------------------------------------------------
 * Tail reference, 2 Iref - Vbe/R
@@ -162,13 +160,28 @@ Xnsns   sense nflat GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68
 Xpflat  pflat pflat VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xpflo   nflat pflat VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xnflat  nflat nflat GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 50 uA lifts VB_BUF above VB_IN by a ratio of rppd, free of the sheet spread
+Xpbb    VB_BUF    pflat VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
-* The buffer's tail and its cascode drop take the flat current, so its load
-* drop and VB_CAS's drop are the same current in rppd and track over the
-* sheet spread and temperature.
-Xptbuf  ITAIL_BUF pflat VCC VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* Vt ln(8)/R cell for the buffer: 50 uA rising with absolute temperature
+* and free of the sheet spread in any I x R drop, so the buffer's load drop
+* and VB_CAS's drop track each other and keep the buffer's gm when hot.
+* 15 k holds their Vce near 1.1 V
+Xrcc    pbuf  cc GND rppd w=1u l=57u b=0
+Xqc1    cc    vs1 ec GND npn13G2 Nx=1
+Xqc2    cc    vs1 ec GND npn13G2 Nx=1
+Xqc3    cc    vs1 ec GND npn13G2 Nx=1
+Xqc4    cc    vs1 ec GND npn13G2 Nx=1
+* 1.08 k
+Xrc     ec    GND GND rppd w=1u l=4u b=0
+Xppbuf  pbuf  pbuf VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* buffer tail, 100 uA
+Xptbuf  ITAIL_BUF pbuf VCC VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * 200 uA: VB_CAS drop
-Xncas   VB_CAS nflat GND GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+Xpnbuf  nbuf  pbuf VCC VCC sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xnbuf   nbuf  nbuf GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+Xncas   VB_CAS nbuf GND GND sg13_hv_nmos w=20u l=2u ng=4 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * Vbe/R half, 25 uA
 Xqa     pflat vstk ea GND npn13G2 Nx=1
@@ -204,9 +217,9 @@ Xcbd2   VREF_D GND cap_cmim w=57u l=57u
 * VB_CAS and VB_CB, below VCC
 * ---------------------------------------------------------------------------
 
-* VB_CAS: 200 uA in 4.65 k, 0.93 V below VCC, so the buffer cascode's Vce
+* VB_CAS: 200 uA in 4.5 k, 0.9 V below VCC, so the buffer cascode's Vce
 * is one Vbe plus the drop less the load's 0.66 V.
-Xrcas   VCC   VB_CAS GND rppd w=1u l=17.7u b=0
+Xrcas   VCC   VB_CAS GND rppd w=1u l=17.1u b=0
 * 2 pF to VCC
 Xccas   VB_CAS VCC cap_cmim w=36u l=36u
 

@@ -1,23 +1,27 @@
-# Whole-channel operating point does not converge
+# Whole-channel operating point
 
-With every block at transistor level, ngspice's Newton iteration, gmin stepping, source stepping and the transient operating point all failed at tt, after almost five minutes. The same channel with ideal bias sources converged in two seconds.
+The first cut needed starting guesses on the RF stack and ran its input pairs, quads and combiners without self-heating, and still left 48 of 150 quadrature samples and one sweep sample without an operating point. Each failure cost a full homotopy, and the sign-off took about 75 minutes on 8 cores.
 
 ## Cause
 
-Two mechanisms were found. First, the bias block's VREF_D regulator and VB_IN replica loop defeat the homotopies when the channel starts from zero. Second, the npn13G2 thermal node goes to NaN during gmin stepping ("The temperature limiting function received NaN"), which at fast_cold and in some mismatch samples also sinks the transient fallback. Turning off self-heating in hq_core or in hq_vm alone removed the second failure at tt, so it sits in the stacked input pairs and quads.
+Three things were found by taking the channel apart at tt.
 
-## Attempts
-
-| Setting | Result |
+| Run | Result |
 |---|---|
-| nodesets on the bias block's internal nodes (tt values) | tt converges in 2 s; slow_cold fails; 28 of 30 quad samples converge |
-| no nodesets, gmin 1e-10 | slow_hot and fast_hot converge; tt and fast_cold fail |
-| supply-relative nodesets on the RF stack | all five corners converge; 13 of 30 quad samples converge |
-| transient operating point with a supply ramp (optran) | fails at tt with the same NaN |
-| a stiffer IREF source (20 kohm Norton) | tt and fast_cold fail |
-| self-heating off in every block, stack nodesets | 18 of 30 quad samples converge |
-| self-heating off in hq_core and hq_vm, stack nodesets | all five corners converge in 2 to 5 s; 27 of 30 quad samples converge |
+| one npn13G2 biased from VCC through 20 kohm | plain Newton fails in 100 iterations; gmin stepping converges in 266 |
+| the same with the kit's card less any one of ibei, nei, ikf, vo or avc2 | Newton converges in 10 to 24 iterations |
+| the channel with the bias block and the DACs replaced by ideal sources | Newton converges in 32 iterations |
+| ideal bias sources with the real DACs | every homotopy fails: the DAC diode loads hang from a stiff VREF_D |
+| the first-cut bias block in the channel | gmin stepping fails without guesses at tt and fast_cold |
+
+So the kit's card itself needs gmin stepping for every operating point, and the first cut's bias loops (the VREF_D regulator driven from VCC - d and the replica loops) defeated it.
 
 ## Fix
 
-The channel benches include benches/nodeset.inc, whose guesses place the RF stack relative to the supply, and the sign-off runs use `rshunt=1e9 gmin=1e-10 noopiter`. The input pairs, quads and combiners are instanced with selft=0, so every figure leaves out their self-heating, a rise of about 3 K at 0.8 mW per Nx1 device. Three quad mismatch samples (seeds 2, 12 and 16 in the trial) still fail at tt. In the full sign-off run the same setting left 48 of 150 quad samples unconverged (29 of 30 at fast_hot, 16 at slow_hot, 3 at tt) and one of three mismatch sweeps past its 30-minute limit. A bias block and stack that start without guesses, and the model's self-heating back on, are still wanted.
+The bias block was rebuilt so that every level is set open loop from IREF, a Vbe stack and ratios of rppd, with only the base-current helper, the VREF_D regulator and the VB_IN replica loop left closed. The regulator limits the current the diode loads can draw during the homotopy. With self-heating on in every device and no guesses, the channel converges by gmin stepping at all five corners and in all 30 quadrature samples at tt and slow_cold, about 2.5 s an operating point.
+
+Benches run with `noopiter`, because the plain Newton pass never converges with this card, and with `strict_errorhandling`, so a deck stops at its first failed analysis instead of retrying every state. benches/nodeset.inc is gone.
+
+## Still fragile
+
+In one deck, a second operating point after a wide ac sweep and an `alter` of an injection source failed where the first had converged, with `reset` too. The loop bench therefore runs each injection in a fresh ngspice (tools/loopgain.py).
