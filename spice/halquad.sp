@@ -22,8 +22,8 @@ Xcore ppf_p ppf_n ip in qp qn
 
 * The shunts resonate the eight bases and the filter near the band centre;
 * their centre taps carry the input pairs' base bias.
-Xli   ip in VB_IN hq_ind l=470p                 $ I shunt
-Xlq   qp qn VB_IN hq_ind l=470p                 $ Q shunt
+Xli   ip in VB_IN hq_ind l=550p                 $ I shunt
+Xlq   qp qn VB_IN hq_ind l=550p                 $ Q shunt
 
 * estimated wire loads: buffer to filter, 40 um each, and the 0.5 pF
 * coupling caps' bottom plates. The filter outputs carry none, because the
