@@ -41,21 +41,59 @@ xdac d4 d3 d2 d1 d0 vctl_p vctl_n vref_d idac vcasn vdd_lv vcc 0 hq_dac
 * VCTL_N feeds out_p and a positive code gives a positive ratio. Equal dc
 * tails leave the dc output ratio at zero, so the dc ratio is read from the
 * pair-1 collector meters and the output ratio from an ac drive on tail 1.
+* Each quad transistor is built as in hq_vm, six Nx1 instances with their
+* own emitter resistors.
 itail1  e1      0   dc 3m ac 1
 itail2  e2      0   dc 3m
 
-xq1a    c1n     vctl_n  e1  0 npn13G2 Nx=2
-xq1b    c1n     vctl_n  e1  0 npn13G2 Nx=2
-xq1c    c1n     vctl_n  e1  0 npn13G2 Nx=2
-xq2a    c1p     vctl_p  e1  0 npn13G2 Nx=2
-xq2b    c1p     vctl_p  e1  0 npn13G2 Nx=2
-xq2c    c1p     vctl_p  e1  0 npn13G2 Nx=2
-xq3a    out_p   vctl_p  e2  0 npn13G2 Nx=2
-xq3b    out_p   vctl_p  e2  0 npn13G2 Nx=2
-xq3c    out_p   vctl_p  e2  0 npn13G2 Nx=2
-xq4a    out_n   vctl_n  e2  0 npn13G2 Nx=2
-xq4b    out_n   vctl_n  e2  0 npn13G2 Nx=2
-xq4c    out_n   vctl_n  e2  0 npn13G2 Nx=2
+xq1_1   c1n    vctl_n  emit1_1  0  npn13G2 Nx=1
+xr1_1   emit1_1  e1      0  rppd w=2u l=0.53u b=0
+xq1_2   c1n    vctl_n  emit1_2  0  npn13G2 Nx=1
+xr1_2   emit1_2  e1      0  rppd w=2u l=0.53u b=0
+xq1_3   c1n    vctl_n  emit1_3  0  npn13G2 Nx=1
+xr1_3   emit1_3  e1      0  rppd w=2u l=0.53u b=0
+xq1_4   c1n    vctl_n  emit1_4  0  npn13G2 Nx=1
+xr1_4   emit1_4  e1      0  rppd w=2u l=0.53u b=0
+xq1_5   c1n    vctl_n  emit1_5  0  npn13G2 Nx=1
+xr1_5   emit1_5  e1      0  rppd w=2u l=0.53u b=0
+xq1_6   c1n    vctl_n  emit1_6  0  npn13G2 Nx=1
+xr1_6   emit1_6  e1      0  rppd w=2u l=0.53u b=0
+xq2_1   c1p    vctl_p  emit2_1  0  npn13G2 Nx=1
+xr2_1   emit2_1  e1      0  rppd w=2u l=0.53u b=0
+xq2_2   c1p    vctl_p  emit2_2  0  npn13G2 Nx=1
+xr2_2   emit2_2  e1      0  rppd w=2u l=0.53u b=0
+xq2_3   c1p    vctl_p  emit2_3  0  npn13G2 Nx=1
+xr2_3   emit2_3  e1      0  rppd w=2u l=0.53u b=0
+xq2_4   c1p    vctl_p  emit2_4  0  npn13G2 Nx=1
+xr2_4   emit2_4  e1      0  rppd w=2u l=0.53u b=0
+xq2_5   c1p    vctl_p  emit2_5  0  npn13G2 Nx=1
+xr2_5   emit2_5  e1      0  rppd w=2u l=0.53u b=0
+xq2_6   c1p    vctl_p  emit2_6  0  npn13G2 Nx=1
+xr2_6   emit2_6  e1      0  rppd w=2u l=0.53u b=0
+xq3_1   out_p  vctl_p  emit3_1  0  npn13G2 Nx=1
+xr3_1   emit3_1  e2      0  rppd w=2u l=0.53u b=0
+xq3_2   out_p  vctl_p  emit3_2  0  npn13G2 Nx=1
+xr3_2   emit3_2  e2      0  rppd w=2u l=0.53u b=0
+xq3_3   out_p  vctl_p  emit3_3  0  npn13G2 Nx=1
+xr3_3   emit3_3  e2      0  rppd w=2u l=0.53u b=0
+xq3_4   out_p  vctl_p  emit3_4  0  npn13G2 Nx=1
+xr3_4   emit3_4  e2      0  rppd w=2u l=0.53u b=0
+xq3_5   out_p  vctl_p  emit3_5  0  npn13G2 Nx=1
+xr3_5   emit3_5  e2      0  rppd w=2u l=0.53u b=0
+xq3_6   out_p  vctl_p  emit3_6  0  npn13G2 Nx=1
+xr3_6   emit3_6  e2      0  rppd w=2u l=0.53u b=0
+xq4_1   out_n  vctl_n  emit4_1  0  npn13G2 Nx=1
+xr4_1   emit4_1  e2      0  rppd w=2u l=0.53u b=0
+xq4_2   out_n  vctl_n  emit4_2  0  npn13G2 Nx=1
+xr4_2   emit4_2  e2      0  rppd w=2u l=0.53u b=0
+xq4_3   out_n  vctl_n  emit4_3  0  npn13G2 Nx=1
+xr4_3   emit4_3  e2      0  rppd w=2u l=0.53u b=0
+xq4_4   out_n  vctl_n  emit4_4  0  npn13G2 Nx=1
+xr4_4   emit4_4  e2      0  rppd w=2u l=0.53u b=0
+xq4_5   out_n  vctl_n  emit4_5  0  npn13G2 Nx=1
+xr4_5   emit4_5  e2      0  rppd w=2u l=0.53u b=0
+xq4_6   out_n  vctl_n  emit4_6  0  npn13G2 Nx=1
+xr4_6   emit4_6  e2      0  rppd w=2u l=0.53u b=0
 
 * pair-1 collector meters
 vsense1n c1n    out_p   0
