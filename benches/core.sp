@@ -5,8 +5,11 @@
 * The channel's halves and bias block are joined as spice/halquad.sp joins
 * them, with a zero-volt probe in each input-pair collector between the
 * core and the quads, so hq_buf, the shunt inductors and both hq_vm load the
-* core as in the channel. Both beams sit at state 0 of the 28 GHz table, as
-* in the quad bench.
+* core as in the channel. Every code pin is low, so all eight quads sit at
+* code 0 and load their pairs alike: at a table state the I and Q quads
+* steer differently, and their degenerated emitters then load the I and Q
+* collectors differently, which is the modulator's share of the phase and
+* not the core's.
 
 .include $ROOT/benches/drive.sp
 
@@ -44,16 +47,6 @@ Vbq_cn bq_cn core_bq_cn 0
 * ---------------------------------------------------------------------------
 .control
 set noaskquit
-setplot const
-.include $ROOT/codes/table_28.inc
-set band = 28
-.include $ROOT/benches/band_table.inc
-let lv_level = @vlv[dc]
-set lvl = "$&lv_level"
-set ka = 0
-set kb = 0
-.include $ROOT/benches/codes_set.inc
-
 ac lin 12 28e9 39e9
 let ia_i = i(vai_cp) - i(vai_cn)
 let ia_q = i(vaq_cp) - i(vaq_cn)
