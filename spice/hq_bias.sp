@@ -150,8 +150,8 @@ Xcbbuf  VB_BUF GND cap_cmim w=36u l=36u
 
 * sense chain: diode at the DAC loads' Vbe, then the allowance
 Xqsd    VREF_D VREF_D sd1 GND npn13G2 Nx=1
-* 18 k: 0.9 V allowance at 50 uA, 50 mV of it for the diode and quad resistors
-Xrall   sd1   sense GND rppd w=1u l=68.8u b=0
+* 17 k: 0.85 V allowance at 50 uA
+Xrall   sd1   sense GND rppd w=1u l=65u b=0
 * 50 uA sink, mirrored from the flat current below
 Xnsns   sense nflat GND GND sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

@@ -10,20 +10,13 @@
 
 * A larger current into VCTL_P lowers VCTL_P, so the quad device on VCTL_P
 * carries the smaller share. The quad must be wired to match this sense.
-* Each diode has its own emitter resistor with the drop of a quad instance's,
-* which keeps the weight law and shrinks the diodes' area draws against a
-* code step. More diodes would cost supply current at the quads' density.
-Xdiode_p1   VREF_D   VREF_D  emit_p1  GND  npn13G2 Nx=1             ; 0.25 mA at code 0, quad density
-Xrdiode_p1  emit_p1  VCTL_P  GND             rppd w=2u l=0.53u b=0     ; 104 ohm: 26 mV at 0.25 mA, as the quads
-Xdiode_p2   VREF_D   VREF_D  emit_p2  GND  npn13G2 Nx=1             ; 0.25 mA at code 0, quad density
-Xrdiode_p2  emit_p2  VCTL_P  GND             rppd w=2u l=0.53u b=0     ; 104 ohm: 26 mV at 0.25 mA, as the quads
-Xdiode_n1   VREF_D   VREF_D  emit_n1  GND  npn13G2 Nx=1             ; 0.25 mA at code 0, quad density
-Xrdiode_n1  emit_n1  VCTL_N  GND             rppd w=2u l=0.53u b=0     ; 104 ohm: 26 mV at 0.25 mA, as the quads
-Xdiode_n2   VREF_D   VREF_D  emit_n2  GND  npn13G2 Nx=1             ; 0.25 mA at code 0, quad density
-Xrdiode_n2  emit_n2  VCTL_N  GND             rppd w=2u l=0.53u b=0     ; 104 ohm: 26 mV at 0.25 mA, as the quads
+Xdiode_p1  VREF_D VREF_D VCTL_P GND npn13G2 Nx=1    ; 0.25 mA at code 0, quad density
+Xdiode_p2  VREF_D VREF_D VCTL_P GND npn13G2 Nx=1    ; 0.25 mA at code 0, quad density
+Xdiode_n1  VREF_D VREF_D VCTL_N GND npn13G2 Nx=1    ; 0.25 mA at code 0, quad density
+Xdiode_n2  VREF_D VREF_D VCTL_N GND npn13G2 Nx=1    ; 0.25 mA at code 0, quad density
 
-Xbypass_p   VCTL_P   GND     cap_cmim w=45u l=45u                      ; 3 pF, 2.2 ohm at 24 GHz
-Xbypass_n   VCTL_N   GND     cap_cmim w=45u l=45u                      ; 3 pF, 2.2 ohm at 24 GHz
+Xbypass_p  VCTL_P GND cap_cmim w=45u l=45u          ; 3 pF, 2.2 ohm at 24 GHz
+Xbypass_n  VCTL_N GND cap_cmim w=45u l=45u          ; 3 pF, 2.2 ohm at 24 GHz
 
 * ---------------------------------------------------------------------------
 * Reference mirror
