@@ -66,7 +66,7 @@ p1db:
 # Crossed corners, once, outside CI
 # ---------------------------------------------------------------------------
 CROSSED         := slow_cold_high fast_hot_low slow_bcs_cold slow_bcs_hot fast_wcs_cold fast_wcs_hot
-CROSSED_BENCHES := quad headroom bias power sweep
+CROSSED_BENCHES := quad headroom bias power sweep_phase
 
 crossed: core-gds
 	@mkdir -p results build/crossed

@@ -13,8 +13,12 @@
 * ramped supplies and the kick
 .param ramp=1 kick=10m
 
+* The largest step is 50 ps, a two-hundredth of the fastest bias loop's
+* period (unity gain near 100 MHz); the kick and the ramp set their own
+* breakpoints, and the truncation-error control takes smaller steps where
+* the channel rings.
 .options method=gear
-.tran 10p 100n
+.tran 10p 100n 0 50p
 
 .control
 set noaskquit

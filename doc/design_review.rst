@@ -98,3 +98,90 @@ A second reading of the plan raised the cases below. Each was checked with the s
      - costs phase rows under mismatch
      - Diode loads two Nx1 instances, quad transistors three Nx2 instances, so the ratio sigma falls to about 11.5 %. The own rows phase_rms_28_mismatch and phase_rms_39_mismatch run the sweep with three fixed-seed samples at tt against 7 degrees.
      - sweep, tt, 3 samples: rms phase error 2.56 and 8.48 degrees at 28 GHz (8.29 at 39 GHz) in two samples, the third not converging; unmet, still open and pending.
+
+3. Review of the first cut
+==========================
+
+The first transistor-level cut was read as a design review, netlists, benches and sign-off figures, with a few short runs of its own. The findings below were fixed in the second cut, which also drew the core. Each row gives the test or run that covers it and the figure that run gave. Unless a row says otherwise, figures come from one run of `signoff run signoff/halquad.toml` on 2026-12-20 on schematic transistors with the drawn core extracted (capacitance only), at the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - R2
+     - Diode loads (two Nx1 a side) and quad devices (three Nx2) form a translinear loop whose area draws add to about 0.9 LSB sigma of offset per cell, which moves every state by a fixed vector.
+     - costs phase rows under mismatch
+     - Six separate Nx1 instances per quad transistor. A 104 ohm rppd in every diode and quad emitter was built and taken out again, because its code-dependent collector impedance moved the filter taps (doc/notes/steering-offset.md).
+     - steer_block bench, 30 seeds at tt: 0.97 to 0.85 LSB sigma at code 0 without the resistors (0.56 with them). phase_rms_28_mismatch and phase_rms_39_mismatch, 3 samples at tt: 6.36, 5.08 and 4.61 degrees at 28 GHz, 6.22, 5.06 and 4.60 degrees at 39 GHz against 7; met.
+   * - R3
+     - The VREF_D regulator had 41 degrees of margin at slow_hot and no bench; the replica loop had none either.
+     - blocks stability evidence
+     - Every loop has a pair of break ports in hq_bias; the loop bench (tools/loopgain.py) opens each in turn with the channel as its load; Miller capacitor 0.9 to 2.7 pF.
+     - bias: loop_margin at least 59.2 degrees (fast_hot), bias_margin at least 87.9 degrees. settles: 0.65 mV at tt, 9.9 mV at slow_hot against 1 mV, pending with three attempts (doc/notes/settles.md).
+   * - R4
+     - VREF_D = VCC - d put the supply and sheet spread on the input pairs: 1.61 V at fast_hot.
+     - blocks vce_max
+     - VREF_D = VB_IN + Vbe + 0.9 V, the allowance a flat, ratio-set current in rppd; the supply spread lands on the quads.
+     - headroom: vce_max 1.49 V at fast_cold against 1.5 V (1.24 V at tt); met.
+   * - R5
+     - The headroom bench held states 4 and 20, 28 mV below the worst case.
+     - makes vce_max optimistic
+     - Every cell at the largest code magnitude of either table (I and Q cells separately).
+     - headroom prints code_magnitude_i and code_magnitude_q: 15 and 15 with the current tables.
+   * - R6
+     - The combiner's base-collector junction was forward-biased by 0.39 V at -15 dBm, fast_hot.
+     - costs compression and gain
+     - Combiner bases on VB_CB, 0.22 V below VCC at 27 C and rising with the tail current, bypassed in each hq_vm; own row vcb_min (at least -0.3 V, every npn13G2).
+     - headroom: vcb_min -0.27 V at slow_hot against -0.3 V; met. p1db at tt: -17.5 dBm (stretch row, -15 dBm).
+   * - R7
+     - Diode loads kept self-heating while the quads ran without it.
+     - costs phase accuracy
+     - Every HBT keeps the kit's self-heating (R13).
+     - steer_block bench: dc law error 0.26 to 0.09 LSB.
+   * - R8
+     - 48 of 150 quadrature samples and one sweep sample had no operating point; 75 minutes on 8 cores.
+     - blocks mismatch rows and the CI aim
+     - Bias block without guesses or VCC-relative loops; gmin stepping from the start to 1e-10 S, at most 20 Newton iterations a step; strict error handling stops a deck at its first failed analysis.
+     - every corner and all 150 quadrature samples and 3 sweep samples converged. Wall time 2266 s on 8 cores, 179 CPU minutes, still over the 150 allowed (doc/notes/cpu-budget.md).
+   * - R9
+     - Nominal quadrature error up to 2.8 degrees and the pairs' area draws give 6.9 degrees in the worst of 30 samples.
+     - blocks quad_28, quad_39
+     - Not fixed. Retuned poles, heavier ballasts, a lower filter impedance and a lower second stage were tried (doc/notes/quad-spread-study.md); none keeps the 39 GHz gain. Buffered taps and a third stage are the candidates for a reviewed architecture change.
+     - quad: worst of 30 samples 7.30 degrees at 28 GHz and 6.25 at 39 GHz (slow_cold) against 4; nominal 2.85 and 2.02 degrees; pending.
+   * - R10
+     - gain_mean_39 -4.7 dB and nf_39 17.5 dB at slow_hot.
+     - blocks gain_mean_39, nf_39
+     - Modulator tails at 2 Iref - Vbe/R, buffer tail on a Widlar cell; 470 pH shunts were tried and undone because nf_28 then failed (doc/notes/gain-39-slow-hot.md).
+     - sweep: gain_mean_39 -5.13 dB and nf_39 18.3 dB at slow_hot (-0.72 dB and 13.4 dB at tt); pending with three attempts.
+   * - R11
+     - With VREF_D ground-referenced, VB_CAS tapped from its chain would put 1.64 V on the buffer cascode.
+     - blocks vce_max
+     - VB_CAS is VCC less the buffer's own current in rppd, VB_BUF 0.2 V above VB_IN from a ratio-set current.
+     - headroom, every corner: buffer devices within the vce_max figure above.
+   * - R12
+     - F1 patched only hq_core.sp, which the drawn core would not see.
+     - fails CI at the core's landing
+     - layout/core.py reads hq_core.sp; F1's fault entry rebuilds the GDS (make core-gds).
+     - faults: F1 rebuilds the GDS and fails quad_28_nominal; caught.
+   * - R13
+     - A schematic-only selft=0 would not survive the extraction.
+     - every channel figure
+     - Self-heating on in every device, schematic and extracted.
+     - every bench at every corner and sample, as R8.
+   * - R14
+     - The quadrature budget of 0.6 degrees rms misread the worst of 30 samples as 4.6 sigma above nominal.
+     - quad rows unmet on target
+     - The study measured 1.83 degrees rms at slow_cold with the worst sample 2.2 sigma above nominal, normal for 30 samples.
+     - quad study deck, 30 seeds, slow_cold (doc/notes/quad-spread-study.md).
+   * - R15
+     - Doubling the diode instances would add 13 mW and break the power row.
+     - costs power
+     - Quad instances and emitter resistors instead; no new diodes.
+     - power at tt: 122.7 mW against 130 mW.
+
+The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed`, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch, on the design of this table. Every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.2 degrees and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the locked slow and hot corners: settles at all six (1.33 to 3.11 mV against 1 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB) against -3 dB; both are listed in signoff/pending (crossed_settles, crossed_gain_39). The power bench gives 156.7 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.

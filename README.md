@@ -19,31 +19,44 @@ The signal path and the control path are shown below.
 
 ## 2. Results
 
-The table below gives the worst figure over the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml`, on schematic transistors with estimated wire loads. No figure comes from an extracted layout or from the model yet. The input pairs, quads and combiners run without self-heating (selft=0), because the model's thermal node stalls the channel's operating point. Rows not met at every corner are listed with their reason in signoff/pending.
+The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-20, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix and none from the model. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending.
 
 | Figure | Limit | Worst value | Corner | Status |
 |---|---|---|---|---|
-| steps_typ, worst step error (tt) | at most 11.25 deg | 1.37 deg | tt | met |
-| steps, worst step error | at most 11.25 deg | 2.14 deg | fast_cold | met |
-| rms phase error, 28 / 39 GHz | at most 7 deg | 1.06 / 1.12 deg | slow_cold | met |
-| rms gain error, 28 / 39 GHz | at most 1.5 dB | 0.84 / 0.88 dB | slow_cold | met |
-| mean gain, 28 GHz | at least -3 dB | -0.78 dB (tt +2.59 dB) | slow_hot | met |
-| mean gain, 39 GHz | at least -3 dB | -4.70 dB (tt +0.29 dB) | slow_hot | pending |
-| cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.48 / 0.52 deg | slow_cold | met |
-| cross-beam gain, 28 / 39 GHz | at most 0.25 dB | 0.087 / 0.043 dB | slow_cold | met |
-| noise figure, 28 GHz | at most 15 dB | 14.2 dB (tt 11.1 dB) | slow_hot | met |
-| noise figure, 39 GHz | at most 15 dB | 17.5 dB (tt 12.9 dB) | slow_hot | pending |
-| quadrature error under mismatch, 28 / 39 GHz | at most 4 deg | 6.9 / 4.9 deg, samples not converging | slow_cold, fast_cold | pending |
-| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.77 / 2.30 deg | slow_cold, fast_cold | met |
-| supply power | at most 130 mW at tt | 121.4 mW | tt | met |
-| largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.61 V (tt 1.30 V) | fast_hot | pending |
-| settled peak-to-peak | at most 1 mV | 2.09 mV (tt 0.97 mV) | slow_hot | pending |
-| bias loop phase margin | at least 45 deg | 88.2 deg | fast_hot | met |
-| rms phase error under mismatch, 3 samples (own rows) | at most 7 deg | 8.48 / 8.29 deg, one sample not converging | tt | pending |
-| input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.4 dBm | tt | printed |
+| steps_typ, worst step error | at most 11.25 deg | 1.21 deg | tt | met |
+| steps, worst step error | at most 11.25 deg | 2.00 deg | slow_cold | met |
+| rms phase error, 28 / 39 GHz | at most 7 deg | 1.13 / 1.03 deg | fast_hot | met |
+| rms gain error, 28 / 39 GHz | at most 1.5 dB | 0.78 / 0.80 dB | slow_cold | met |
+| mean gain, 28 GHz | at least -3 dB | -0.32 dB (tt +3.01 dB) | slow_hot | met |
+| mean gain, 39 GHz | at least -3 dB | -5.13 dB (tt -0.72 dB, slow_cold -2.64 dB) | slow_hot | pending |
+| cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.57 / 0.47 deg | slow_cold | met |
+| cross-beam gain, 28 / 39 GHz | at most 0.25 dB | 0.074 / 0.054 dB | slow_cold | met |
+| noise figure, 28 GHz | at most 15 dB | 14.1 dB (tt 10.6 dB) | slow_hot | met |
+| noise figure, 39 GHz | at most 15 dB | 18.3 dB (tt 13.4 dB, slow_cold 15.03 dB) | slow_hot | pending |
+| quadrature error under mismatch, 30 samples a corner, 28 / 39 GHz | at most 4 deg | 7.30 / 6.25 deg | slow_cold | pending |
+| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.85 / 2.02 deg | slow_cold, fast_cold | met |
+| supply power | at most 130 mW at tt | 122.7 mW | tt | met |
+| largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.49 V | fast_cold | met |
+| smallest npn13G2 Vcb, -15 dBm in (own row) | at least -0.3 V | -0.27 V | slow_hot | met |
+| settled peak-to-peak | at most 1 mV | 9.9 mV (tt 0.65 mV) | slow_hot | pending |
+| bias loop phase margin | at least 45 deg | 87.9 deg | fast_hot | met |
+| every feedback loop's phase margin | at least 45 deg | 59.2 deg | fast_hot | met |
+| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 6.36 / 6.22 deg | tt | met |
+| steps_typ on the sweep without noise (own row, the DAC fault's target) | at most 11.25 deg | 1.21 deg | tt | met |
+| rms phase error, 28 / 39 GHz (stretch) | at most 4 deg | 1.13 / 1.03 deg | fast_hot | met |
+| input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.5 dBm | tt | printed, missed |
 | model agreement | at most 1.5 deg | not built | - | pending |
 
-The sign-off run took about 75 minutes on this machine's 8 cores, most of it in mismatch samples whose operating point does not converge.
+The planted faults F1 (the filter's Q capacitors, rebuilt into the drawn core) and F2 (a DAC sign) were both caught in the same run. The run ended SIGNOFF OPEN: every failing item is on the pending list.
+
+The drawn core has its own sign-off, `signoff run signoff/hq_core.toml`, which ended SIGNOFF PASS in a run on the same day: DRC with zero errors, LVS matched, capacitance-only extraction (wire resistance is not extracted), core_quad 1.83 deg at slow_cold against 4 deg on the extraction, and the planted fault F3 (the Q tap routed the long way round) caught. doc/core.md describes the layout.
+
+| Run | Wall time, 8 cores | CPU time (user) |
+|---|---|---|
+| `signoff run signoff/halquad.toml` | 2266 s | 10 713 s (179 min) |
+| `signoff run signoff/hq_core.toml` | 46 s | 152 s |
+
+The CPU time is over the 150 minutes that a 2-core CI machine allows for; it is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md.
 
 ## 3. Use
 
@@ -55,7 +68,7 @@ The tests and the sign-off, as CI runs them:
 
     make test
 
-`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make p1db` records the compression of beam A at state 0 and 28 GHz in results/p1db.txt. `make blocks` runs the block benches under benches/blocks/ by hand. `make core` draws the core (build/gds/hq_core.gds), signs it off with signoff/hq_core.toml and runs the quad bench on its extraction; doc/core.md describes the layout. `make corners` and `make model` are not built yet and say so.
+`make codes` reruns the typical-corner characterisation and the table chooser (tools/codes.py), which rewrites codes/. `make p1db` records the compression of beam A at state 0 and 28 GHz in results/p1db.txt. `make blocks` runs the block benches under benches/blocks/ by hand. `make core` draws the core (build/gds/hq_core.gds), signs it off with signoff/hq_core.toml and runs the quad bench on its extraction; doc/core.md describes the layout. `make crossed` runs the short benches once at six crossed corners outside the locked ones (benches/crossed.toml) into results/crossed.txt. `make corners` and `make model` are not built yet and say so.
 
 ## 4. Tools
 
@@ -82,7 +95,7 @@ The repository is laid out as follows.
 | spice/ | one subcircuit a block, and the top cell halquad.sp |
 | benches/ | channel benches and their post scripts; benches/blocks/ holds the block benches |
 | codes/ | generated state tables and their ngspice includes |
-| tools/ | the code chooser, the shared reductions, the block run script |
+| tools/ | the code chooser, the shared reductions, the loop-gain command, the block run script |
 | layout/ | the KLayout script that draws hq_core, and the one that pictures it |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |

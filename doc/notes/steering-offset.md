@@ -58,3 +58,15 @@ Seeds 1 and 3 of the sweep reached no operating point. In both logs the thermal 
 ## 7. Open points
 
 Three choices are left to the plan. A drop of two VT meets 0.4 LSB but doubles the compression and the headroom cost. Resistors in the quads that are bypassed at RF would keep the dc law and the offset reduction while leaving the small-signal law and the emitter impedance of the first cut, at the price of one capacitor per quad instance on the input-pair collector node. Four diode loads a side at half the density, with twelve quad instances per transistor, would keep the DAC current and divide the diode draws by the square root of two, at the cost of quad capacitance and fT.
+
+## 8. In the channel
+
+In the whole channel the resistors did harm that the block bench could not show. They raise the input pairs' collector impedance, and by an amount that changes with the code, so each pair's Cbc loads its filter tap differently as its beam steps. `signoff run signoff/halquad.toml` with the resistors in gave cross_phase_28 of 1.85 to 2.48 degrees at the five corners (limit 1.5, 0.57 degree without them), cross_gain_39 up to 0.29 dB (limit 0.25) and quad_28_nominal up to 6.5 degrees (limit 4, 2.9 degrees without them). The resistors were taken out of diodes and quads; the six Nx1 quad instances stay, which gives 0.85 LSB sigma at code 0 with the small-signal law of the first cut, and the first cut's tables. phase_rms_28_mismatch and phase_rms_39_mismatch are judged on that design.
+
+| Attempt | Offset at code 0, LSB sigma | Result in the channel |
+|---|---|---|
+| first cut, two Nx1 diodes and three Nx2 quad instances | 0.97 | 8.48 degrees rms phase error in one of three samples |
+| six Nx1 quad instances, 104 ohm in every diode and quad emitter | 0.56 | cross_phase_28 and quad_28_nominal fail at every corner |
+| six Nx1 quad instances, no resistors (built) | 0.85 | phase_rms_28_mismatch and phase_rms_39_mismatch met: 6.36, 5.08 and 4.61 degrees at 28 GHz, 6.22, 5.06 and 4.60 degrees at 39 GHz in the three samples |
+
+A capacitor across each quad resistor would keep the dc offset cut and give back the small-signal impedance; it is the next attempt.
