@@ -20,6 +20,7 @@ LINEAR_DB    = 0.05       # largest spread of the reference steps
 SETTLE_DB    = 0.05       # largest change between the last two windows of a step
 EMF_DB       = 0.05       # largest error of the EMF against its listed power
 PERIOD_SLACK = 1e-6
+BEAM_OUTPUTS = {"a": "vouta", "b": "voutb"}
 
 
 # ---------------------------------------------------------------------------
@@ -72,7 +73,7 @@ def read_steps(path):
     columns = ("step", "pin_dbm", "emf_amp", "freq_ghz",
                "settle_start", "window_start", "window_stop")
     steps = []
-    for number, row in metrics._rows(path, columns):
+    for number, row in metrics.rows(path, columns):
         step = {column: metrics._number(path, number, row, column) for column in columns}
         step["freq_hz"] = step.pop("freq_ghz") * 1e9
         step["line"] = number
@@ -86,8 +87,8 @@ def read_steps(path):
     return steps
 
 
-def read_wave(path):
-    """Columns time, vout and v(emf) of a wrdata file with vector names."""
+def read_wave(path, outputs=("vout",)):
+    """Time, the named outputs and v(emf) of a wrdata file with vector names."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -95,16 +96,19 @@ def read_wave(path):
         raise metrics.DataError(path, f"cannot read ({error.strerror})") from None
 
     header = None
-    times, outputs, sources = [], [], []
+    times, sources = [], []
+    columns = {output: [] for output in outputs}
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
         if header is None:
             header = [field.lower() for field in fields]
-            for column in ("time", "vout", "v(emf)"):
+            for column in ("time", *outputs, "v(emf)"):
                 if column not in header:
                     raise metrics.DataError(path, f"missing column {column}", number)
+            if len(set(header)) != len(header):
+                raise metrics.DataError(path, "a column name appears twice", number)
             continue
         if len(fields) != len(header):
             raise metrics.DataError(path, f"{len(fields)} fields where the header has {len(header)}", number)
@@ -117,47 +121,50 @@ def read_wave(path):
         if times and values["time"] <= times[-1]:
             raise metrics.DataError(path, "time does not increase", number)
         times.append(values["time"])
-        outputs.append(values["vout"])
         sources.append(values["v(emf)"])
+        for output in outputs:
+            columns[output].append(values[output])
 
     if header is None:
         raise metrics.DataError(path, "empty file, no header")
     if not times:
         raise metrics.DataError(path, "no data lines")
-    return times, outputs, sources
+    return times, columns, sources
 
 
 def window(wave, start, stop):
     """Samples from start up to stop, stop itself left out."""
-    times, outputs, sources = wave
+    times, columns, sources = wave
     step = (times[-1] - times[0]) / max(1, len(times) - 1)
     first = bisect.bisect_left(times, start - 0.5 * step)
     last = bisect.bisect_left(times, stop - 0.5 * step)
-    return times[first:last], outputs[first:last], sources[first:last]
+    return (times[first:last],
+            {output: values[first:last] for output, values in columns.items()},
+            sources[first:last])
 
 
 # ---------------------------------------------------------------------------
 # Reduction
 # ---------------------------------------------------------------------------
 
-def step_gain(wave, step, start, stop, where):
-    times, outputs, sources = window(wave, start, stop)
+def step_gain(wave, output, step, start, stop, where):
+    times, columns, sources = window(wave, start, stop)
     if not times:
         raise metrics.DataError(where, f"no samples between {start:.6e} and {stop:.6e} s")
-    out_peak = abs(fundamental(times, outputs, step["freq_hz"], where))
+    out_peak = abs(fundamental(times, columns[output], step["freq_hz"], where))
     emf_peak = abs(fundamental(times, sources, step["freq_hz"], where))
     if out_peak == 0.0 or emf_peak == 0.0:
         raise metrics.DataError(where, "no signal at the test frequency")
     return transducer_db(out_peak, emf_peak), emf_peak
 
 
-def gains(steps, wave, where):
+def gains(steps, wave, where, output="vout"):
     """Transducer gain of every step over its window, checked for settling and drive."""
     rows = []
     for step in steps:
         here = f"{where}:{step['line']}"
         start, stop = step["window_start"], step["window_stop"]
-        gain, emf_peak = step_gain(wave, step, start, stop, here)
+        gain, emf_peak = step_gain(wave, output, step, start, stop, here)
 
         if abs(available_dbm(emf_peak) - step["pin_dbm"]) > EMF_DB:
             raise metrics.DataError(here, f"EMF is {available_dbm(emf_peak):.3f} dBm, "
@@ -166,7 +173,7 @@ def gains(steps, wave, where):
         # Same length of window just before, if the step holds it.
         earlier = start - (stop - start)
         if earlier >= step["settle_start"] - 1e-3 * (stop - start):
-            previous, _ = step_gain(wave, step, earlier, start, here)
+            previous, _ = step_gain(wave, output, step, earlier, start, here)
             if abs(gain - previous) > SETTLE_DB:
                 raise metrics.DataError(here, f"gain still moves by {gain - previous:+.3f} dB "
                                               f"between the last two windows")
@@ -196,10 +203,10 @@ def compression(rows, where):
                                    f"at {top_pin:.2f} dBm, no 1 dB point in range")
 
 
-def figures(steps_path, wave_path):
+def figures(steps_path, wave_path, output="vout"):
     steps = read_steps(steps_path)
-    wave = read_wave(wave_path)
-    ip1db, small, top = compression(gains(steps, wave, steps_path), steps_path)
+    wave = read_wave(wave_path, (output,))
+    ip1db, small, top = compression(gains(steps, wave, steps_path, output), steps_path)
     return [
         ("ip1db_28_dbm",       ip1db),
         ("gain_small_db",      small),
@@ -207,18 +214,69 @@ def figures(steps_path, wave_path):
     ]
 
 
+# ---------------------------------------------------------------------------
+# Both beams
+# ---------------------------------------------------------------------------
+# Each beam is reduced on its own, so one that fails leaves the other's
+# figures standing.
+
+def beam_results(steps_path, wave_path):
+    """{beam: (ip1db, small-signal gain, top compression) or the DataError}."""
+    steps = read_steps(steps_path)
+    wave = read_wave(wave_path, tuple(BEAM_OUTPUTS.values()))
+    results = {}
+    for beam, output in BEAM_OUTPUTS.items():
+        try:
+            results[beam] = compression(gains(steps, wave, steps_path, output), steps_path)
+        except metrics.DataError as error:
+            results[beam] = error
+    return results
+
+
+def beam_figures(results):
+    lines, failures = [], []
+    for beam, result in results.items():
+        if isinstance(result, metrics.DataError):
+            failures.append(f"beam {beam.upper()}: {result}")
+            continue
+        ip1db, small, top = result
+        lines += [
+            (f"ip1db_{beam}_dbm",          ip1db),
+            (f"gain_small_{beam}_db",      small),
+            (f"compression_top_{beam}_db", top),
+        ]
+    return lines, failures
+
+
 def main(arguments):
+    # --beams reduces both beams of a two-beam wave; --output NAME reduces
+    # one named column under the single-beam figure names.
+    beams = "--beams" in arguments
+    arguments = [argument for argument in arguments if argument != "--beams"]
+    output = "vout"
+    if "--output" in arguments:
+        where = arguments.index("--output")
+        if where + 1 >= len(arguments):
+            print("p1db_post: --output needs a column name", file=sys.stderr)
+            return 1
+        output = arguments[where + 1]
+        del arguments[where:where + 2]
     try:
         steps_path = metrics.run_file(STEPS_FILE, arguments, os.environ)
         wave_path = metrics.run_file(WAVE_FILE, arguments, os.environ)
-        results = figures(steps_path, wave_path)
+        if beams:
+            results, failures = beam_figures(beam_results(steps_path, wave_path))
+        else:
+            results, failures = figures(steps_path, wave_path, output), []
     except metrics.DataError as error:
         print(f"p1db_post: {error}", file=sys.stderr)
         return 1
 
     for name, value in results:
         print(metrics.figure_line(name, value))
-    return 0
+    for failure in failures:
+        print(f"p1db_post: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

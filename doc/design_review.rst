@@ -185,3 +185,33 @@ The first transistor-level cut was read as a design review, netlists, benches an
      - power at tt: 122.7 mW against 130 mW.
 
 The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed`, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch, on the design of this table. Every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.2 degrees and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the locked slow and hot corners: settles at all six (1.33 to 3.11 mV against 1 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB) against -3 dB; both are listed in signoff/pending (crossed_settles, crossed_gain_39). The power bench gives 156.7 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.
+
+4. Findings of the model and the long records
+=============================================
+
+The findings below came from the first runs of the model bench, make corners and make p1db. Figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - R16
+     - The command benches (tools/loopgain.py, tools/model_bench.py) included the corner header before the fixture, whose default ``.param vdd=3.3 vdd_lv=1.2`` then won, so the loop margins and the model ran at the typical supplies at every corner (doc/notes/command-bench-supply.md).
+     - loop_margin and bias_margin unproven at the slow and fast supplies
+     - The header comes after the fixture in both decks.
+     - model bench at the corner grid: three supplies gave identical figures before the fix and differ after it. bias at slow_hot after the fix: 88.0 and 69.5 degrees.
+   * - R17
+     - The model's own figure must follow the filter fault, as the plan's D11 requires.
+     - fault requirement
+     - Own row model_quad_28 (the model's quadrature error at 28 GHz, at most 4 degrees, tt) and a second fault entry with F1's patch.
+     - model bench at tt on a patched copy: model quadrature 13.8 degrees, model rms phase error 7.99 degrees against the transistors' 8.05; without the patch 1.05 degrees.
+   * - R18
+     - The model bench pays for its own transistor runs at every corner: 38 operating points and a Verilator build of 66 s, about 20 CPU minutes a sign-off.
+     - costs cpu_budget
+     - Six fit points in one deck with both bands from one ac each; the Verilator build without unrolling and at -O0 (14 s, same output text); the CI p1db bench moved to the cheaper record deck (172 s against 1044 s, -17.51 against -17.52 dBm).
+     - model bench: 150 to 250 s of CPU a corner in make corners.

@@ -13,6 +13,7 @@ import pytest
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 P1DB  = CASES / "p1db"
+TABLE = CASES / "p1db_table"
 
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
@@ -22,19 +23,19 @@ import metrics  # noqa: E402
 import p1db_post  # noqa: E402
 
 
-def run(folder):
+def run(folder, *options):
     environment = dict(os.environ)
     environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "benches/p1db_post.py"], cwd=ROOT,
+    return subprocess.run([sys.executable, "benches/p1db_post.py", *options], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
-def run_case(tmp_path, wave, steps="known"):
+def run_case(tmp_path, wave, steps="known", *options):
     if steps is not None:
         shutil.copy(P1DB / f"{steps}_steps.csv", tmp_path / "p1db_steps.csv")
     if wave is not None:
         shutil.copy(P1DB / f"{wave}_wave.txt", tmp_path / "p1db_wave.txt")
-    return run(tmp_path)
+    return run(tmp_path, *options)
 
 
 def figures(result):
@@ -122,12 +123,155 @@ def test_no_run_folder():
     refused(result, "no run folder")
 
 
-def test_regenerated_cases_match(tmp_path):
-    make_p1db.write(tmp_path)
-    made = sorted(path.name for path in tmp_path.iterdir())
-    assert made == sorted(path.name for path in P1DB.iterdir())
+@pytest.mark.parametrize("write, folder", [
+    (make_p1db.write,       P1DB),
+    (make_p1db.write_table, TABLE),
+])
+def test_regenerated_cases_match(tmp_path, write, folder):
+    write(tmp_path)
+    made = sorted(str(path.relative_to(tmp_path)) for path in tmp_path.rglob("*"))
+    assert made == sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
     for name in made:
-        assert (tmp_path / name).read_text() == (P1DB / name).read_text(), name
+        if (tmp_path / name).is_file():
+            assert (tmp_path / name).read_text() == (folder / name).read_text(), name
+
+
+# ---------------------------------------------------------------------------
+# Both beams
+# ---------------------------------------------------------------------------
+# Beam A is the limiter above, beam B the same limiter with a lower limit,
+# so its 1 dB point lies 3.52 dB lower at the same small-signal gain.
+
+BEAM_NAMES = {f"{figure}_{beam}_{unit}"
+              for figure, unit in (("ip1db", "dbm"), ("gain_small", "db"), ("compression_top", "db"))
+              for beam in "ab"}
+
+
+def beam_figures(result, expect=0):
+    assert result.returncode == expect, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return {name: float(value) for name, value in values.items()}
+
+
+def test_both_beams(tmp_path):
+    values = beam_figures(run_case(tmp_path, "beams", "known", "--beams"))
+    assert set(values) == BEAM_NAMES
+    assert values["ip1db_a_dbm"] == pytest.approx(make_p1db.limiter_ip1db(), abs=0.1)
+    assert values["ip1db_b_dbm"] == pytest.approx(make_p1db.limiter_ip1db(make_p1db.LIMIT_B), abs=0.1)
+    assert values["ip1db_a_dbm"] - values["ip1db_b_dbm"] == pytest.approx(20 * math.log10(1.5), abs=0.1)
+    assert values["gain_small_a_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert values["gain_small_b_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_beam_a_matches_single_output(tmp_path):
+    single = figures(run_case(tmp_path, "known"))
+    values = beam_figures(run_case(tmp_path, "beams", "known", "--beams"))
+    assert values["ip1db_a_dbm"] == pytest.approx(single["ip1db_28_dbm"], abs=1e-9)
+    assert values["gain_small_a_db"] == pytest.approx(single["gain_small_db"], abs=1e-9)
+
+
+def test_swapped_columns(tmp_path):
+    straight = beam_figures(run_case(tmp_path, "beams", "known", "--beams"))
+    swapped = beam_figures(run_case(tmp_path, "swapped", "known", "--beams"))
+    for figure in ("ip1db_{}_dbm", "gain_small_{}_db", "compression_top_{}_db"):
+        assert swapped[figure.format("a")] == pytest.approx(straight[figure.format("b")], abs=1e-9)
+        assert swapped[figure.format("b")] == pytest.approx(straight[figure.format("a")], abs=1e-9)
+
+
+def test_doubled_beam(tmp_path):
+    values = beam_figures(run_case(tmp_path, "beams_double", "known", "--beams"))
+    assert values["ip1db_b_dbm"] == pytest.approx(values["ip1db_a_dbm"], abs=1e-3)
+    assert values["gain_small_b_db"] - values["gain_small_a_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_one_beam_fails(tmp_path):
+    result = run_case(tmp_path, "beams_linear", "known", "--beams")
+    values = beam_figures(result, expect=1)
+    assert set(values) == {"ip1db_a_dbm", "gain_small_a_db", "compression_top_a_db"}
+    assert values["ip1db_a_dbm"] == pytest.approx(make_p1db.limiter_ip1db(), abs=0.1)
+    assert "beam B:" in result.stderr
+    assert "no 1 dB point" in result.stderr
+    assert "beam A:" not in result.stderr
+
+
+@pytest.mark.parametrize("wave, steps, reason", [
+    ("beams_word", "known",   "not a number"),
+    ("known",      "known",   "missing column vouta"),
+    ("beams",      "column",  "missing column window_start"),
+    ("beams",      "shifted", "listed as"),
+])
+def test_beams_refused(tmp_path, wave, steps, reason):
+    refused(run_case(tmp_path, wave, steps, "--beams"), reason)
+
+
+def test_beams_not_read_as_one_output(tmp_path):
+    refused(run_case(tmp_path, "beams"), "missing column vout")
+
+
+# ---------------------------------------------------------------------------
+# Record over the runs
+# ---------------------------------------------------------------------------
+# Five run folders of tests/cases/p1db_table: one good, one ngspice crash,
+# one beam without a 1 dB point, one that ran another state, one missing.
+
+def make_record(tmp_path, states=5):
+    out = tmp_path / "p1db.txt"
+    result = subprocess.run([sys.executable, "tools/p1db_table.py", str(TABLE), "--out", str(out),
+                             "--command", "signoff sim STATE BAND", "--bands", "28",
+                             "--states", str(states)],
+                            cwd=ROOT, capture_output=True, text=True)
+    return result, out.read_text() if out.exists() else ""
+
+
+def rows(text):
+    table = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 8 and fields[0].isdigit():
+            table[int(fields[0])] = fields
+    return table
+
+
+def test_record_lists_every_failure(tmp_path):
+    result, text = make_record(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == text
+    assert text.startswith("# made by make p1db, one run a state and band: signoff sim STATE BAND\n")
+    assert "corner tt" in text.splitlines()[1]
+    assert "no figure comes from the model" in text
+
+    table = rows(text)
+    assert sorted(table) == [0, 1, 2, 3, 4]
+    assert float(table[0][2]) == pytest.approx(make_p1db.limiter_ip1db(), abs=0.1)
+    assert float(table[0][3]) == pytest.approx(make_p1db.limiter_ip1db(make_p1db.LIMIT_B), abs=0.1)
+    assert float(table[2][2]) == pytest.approx(float(table[0][2]), abs=1e-9)
+    assert [table[state][2:4] for state in (1, 3, 4)] == [["failed", "failed"]] * 3
+    assert table[2][3] == "failed"
+    assert table[0][6:8] == ["191", "200"]
+    assert table[4][6:8] == ["-", "-"]
+
+    assert "failures: 7" in text
+    failures = text.split("failures: 7\n")[1]
+    assert "28 GHz state 1 beam A: ngspice: exit code -11" in failures
+    assert "28 GHz state 2 beam B:" in failures and "no 1 dB point" in failures
+    assert "28 GHz state 2 beam A" not in failures
+    assert "28 GHz state 3 beam A: the deck ran state 4 at 28 GHz" in failures
+    assert "28 GHz state 4 beam B: no line for p1db_states" in failures
+
+
+def test_record_worst_and_typical(tmp_path):
+    _, text = make_record(tmp_path)
+    summary = [line.split() for line in text.splitlines() if line.split()[:2] in (["28", "A"], ["28", "B"])]
+    assert [line[1] for line in summary] == ["A", "B"]
+    assert summary[0][5] == "2/5"
+    assert summary[1][5] == "1/5"
+    assert float(summary[0][2]) == pytest.approx(make_p1db.limiter_ip1db(), abs=0.1)
+
+
+def test_record_clean_run(tmp_path):
+    result, text = make_record(tmp_path, states=1)
+    assert result.returncode == 0, result.stderr
+    assert "failures: 0" in text
 
 
 # ---------------------------------------------------------------------------

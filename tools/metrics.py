@@ -168,7 +168,7 @@ def gain_pp_db(gains):
 # CSV readers
 # ---------------------------------------------------------------------------
 
-def _rows(path, columns):
+def rows(path, columns):
     """Yield (line number, {column: stripped text}) for every data line."""
     path = Path(path)
     try:
@@ -253,7 +253,7 @@ def read_characterisation(path):
     """I and Q code sweeps: {(beam, band): {"I": [31 gains], "Q": [31 gains]}}, code -15 first."""
     columns = ("beam", "cell", "code", "freq_ghz", "gain_re", "gain_im")
     table = {}
-    for number, row in _rows(path, columns):
+    for number, row in rows(path, columns):
         beam = _label(path, number, row, "beam", BEAMS)
         cell = _label(path, number, row, "cell", CELLS)
         code = _integer(path, number, row, "code", CODES)
@@ -275,7 +275,7 @@ def read_sweep(path, noise=True):
     """
     columns = ("beam", "state", "freq_ghz", "gain_re", "gain_im") + (("nf_db",) if noise else ())
     table = {}
-    for number, row in _rows(path, columns):
+    for number, row in rows(path, columns):
         beam = _label(path, number, row, "beam", BEAMS)
         state = _integer(path, number, row, "state", range(STATES))
         band = _band(path, number, row)
@@ -293,7 +293,7 @@ def read_cross(path):
     """Beam A gain with A held: {(hold, band): [32 gains by beam B state]}."""
     columns = ("a_state", "b_state", "freq_ghz", "gain_re", "gain_im")
     table = {}
-    for number, row in _rows(path, columns):
+    for number, row in rows(path, columns):
         hold = _integer(path, number, row, "a_state", HOLDS)
         state = _integer(path, number, row, "b_state", range(STATES))
         band = _band(path, number, row)

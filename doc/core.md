@@ -43,15 +43,15 @@ The filter outputs carry no estimated wire load in spice/halquad.sp any more, be
 
 ## 4. Sign-off
 
-`signoff run signoff/hq_core.toml` judges the layout with the kit's DRC deck, matches it against the schematic and simulates the row core_quad on the extraction at five corners. The bench (benches/core.sp) wires the channel as spice/halquad.sp does, with a zero-volt source in each input-pair collector, and compares the phase of the I and Q differential collector currents of both beams. The results of the run on this layout are given below.
+`signoff run signoff/hq_core.toml` judges the layout with the kit's DRC deck, matches it against the schematic and simulates the row core_quad on the extraction at five corners. The bench (benches/core.sp) wires the channel as spice/halquad.sp does, with a zero-volt source in each input-pair collector, and compares the phase of the I and Q differential collector currents of both beams. The results below come from `signoff run signoff/hq_core.toml` on 2026-12-20 on this layout, the F3 column from the same run's fault check.
 
 | Corner | core_quad, 28 / 39 GHz | With F3 |
 |---|---|---|
-| tt | 2.18 / 1.32 deg | 14.0 / 7.3 deg |
-| slow_cold | 3.06 / 1.15 deg | 13.2 / 9.7 deg |
-| slow_hot | 2.74 / 0.88 deg | 12.4 / 8.0 deg |
-| fast_cold | 0.14 / 2.33 deg | 15.6 / 8.6 deg |
-| fast_hot | 0.49 / 2.22 deg | 16.5 / 7.1 deg |
+| tt | 1.05 / 0.72 deg | 15.2 / 7.7 deg |
+| slow_cold | 1.65 / 1.83 deg | 14.6 / 10.3 deg |
+| slow_hot | 1.66 / 1.35 deg | 13.4 / 8.4 deg |
+| fast_cold | 0.82 / 1.63 deg | 16.6 / 9.0 deg |
+| fast_hot | 1.37 / 1.68 deg | 17.6 / 7.1 deg |
 
 The limit is 4 degrees. DRC finds no violation and LVS matches. The planted fault F3 (tests/faults/f3_q_tap_route.patch) takes the QP tap the long way round on Metal1, adding 26 fF to one tap, and fails the row at every corner. F1 patches spice/hq_core.sp, and its entry in signoff/halquad.toml rebuilds the layout, so its larger Q-side capacitors reach the extraction.
 

@@ -16,11 +16,12 @@ The power bench ran its 100 ns power-up transient with the default largest step,
 | 2 | itl2 = 20: a gmin step gives up after 20 Newton iterations instead of stalling, and dynamic gmin stepping retries with a smaller change | One operating point: 559 to 342 iterations at tt, 892 to 391 at slow_hot, 561 to 317 at fast_hot, 563 to 386 at slow_cold. The cross bench at tt: 491 s, against about 950 s estimated from the progress of the run without the limit, which was not kept to its end; the gains of the states both runs had written agree to 1e-15. The sweep at slow_hot: 644 s against 30 to 34 minutes, the same figures to the printed digit. 30 quad samples at fast_hot and at slow_hot all converge, 200 s each. itl2 = 10 or 7 fails steps and costs far more; 18, 25 and 30 cost more than 20. | yes |
 | 3 | Power bench: largest step 50 ps, a two-hundredth of the fastest bias loop's period | 359 s to 90 s at tt; power 122.7265 mW both ways, settles 0.6493 to 0.6475 mV. slow_hot: settles 9.910 mV against 9.933 mV. | yes |
 | 4 | p1db bench: transient step 1/32 instead of 1/64 of a period | 35 s a level against about 54 s for the first 13 levels, then no progress for 17 minutes at the -16 dBm level; stopped | no |
+| 5 | p1db bench on the deck of make p1db: 13 levels held 5 to 8 periods instead of 18 held 21, step still 1/64 of a period (doc/notes/p1db-all-states.md) | 172 s against 1044 s at tt; ip1db_28 -17.51 against -17.52 dBm | yes |
 
 Runs: one-op decks cut from `signoff sim signoff/halquad.toml quad` at each corner, with codes altered before the op; `signoff sim signoff/halquad.toml cross --corner tt`, `sweep --corner slow_hot`, `power --corner tt` and `--corner slow_hot`, `quad --samples 30` at fast_hot and slow_hot, each on one core with other runs beside it. The p1db run of attempt 4 was `signoff sim signoff/halquad.toml p1db --corner tt` with the changed step.
 
 ## Where it stands
 
-`signoff run signoff/halquad.toml` with attempts 2 and 3, on 8 cores on 2026-12-20: 2266 s of wall time and 10 713 s of user CPU time (179 minutes), against about 200 minutes before. From the run folders' times, each run on one core beside seven others: sweep 3645 s (five corners, 607 to 856 s each), cross 2509 s, quad 1118 s (150 samples), sweep_phase 1083 s (nominal and three samples), p1db 972 s, power 499 s, headroom 469 s, bias 300 s; the two faults 250 s of wall time. The same sweep at slow_hot took 644 s with three runs beside it rather than seven, so some of the total is the machine's own contention. One Newton iteration costs 5 to 10 ms in these runs; the KLU solver gave no gain, so the time is in evaluating the devices rather than in the matrix, and 443 of them are MOS devices (the DACs' switches and logic). One operating point still takes 350 to 530 iterations.
+`signoff run signoff/halquad.toml` with attempts 2, 3 and 5 and with the model bench (38 operating points, an Icarus run and a Verilator build at each corner, and the second F1 entry at tt), on 8 cores on 2026-12-20: 1644 s of wall time and 10 503 s of user CPU time (175 minutes), against 179 minutes without the model bench and with the longer p1db bench. The model bench takes 150 to 250 s of CPU time a corner. One Newton iteration costs 5 to 10 ms; the KLU solver gave no gain, so the time is in evaluating the devices rather than in the matrix, and 443 of them are MOS devices (the DACs' switches and logic). One operating point still takes 350 to 530 iterations.
 
-cpu_budget stays in signoff/pending. What is left: fewer operating points (the sweep solves the same point three times a state, once for ac and once for each beam's noise), which ngspice's analyses do not share.
+cpu_budget stays in signoff/pending. What is left: fewer operating points (the sweep solves the same point three times a state, once for ac and once for each beam's noise), which ngspice's analyses do not share: its `noopac` option skips the operating point only for a linear circuit.
