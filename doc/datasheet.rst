@@ -300,7 +300,7 @@ The stretch row ip1db_28 (at least -15 dBm at 28 GHz) is missed at every state. 
 7.3 Crossed corners
 -------------------
 
-The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. CROSSED_TEXT
+The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. make crossed runs the quadrature, headroom, loop, power and phase-sweep benches there once, without mismatch, and every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.3 degrees (fast_hot_low) and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the slow and hot locked corners: settles at all six (1.33 to 3.11 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB). The supply power reaches 156.7 mW at fast_wcs_hot, which the power limit does not judge because it is set at tt only.
 
 8. Open items
 =============
@@ -332,8 +332,9 @@ cpu_budget                  Missed. The sign-off took 10 503 s of user CPU time 
                             minutes, the model bench included, because every operating point needs 350 to 530
                             gmin-stepping iterations of the kit's npn13G2 card. Five attempts are recorded (note "Sign-off
                             CPU time").
-crossed_settles             Missed at all six crossed corners, CROSSED_SETTLES, for the same cause as settles.
-crossed_gain_39             Missed at CROSSED_GAIN, for the same cause as gain_mean_39.
+crossed_settles             Missed at all six crossed corners, 1.33 to 3.11 mV, for the same cause as settles.
+crossed_gain_39             Missed at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB), for the same cause as
+                            gain_mean_39.
 corners_quad_28             Missed. make corners puts 6 of 30 mismatch samples at tt over 4 deg at 28 GHz (worst 6.25 deg),
                             for the same cause as quad_28.
 corners_gain_39             Missed. In make corners the model's mean gain at 39 GHz misses -3 dB at the six ss corners at 27

@@ -72,7 +72,7 @@ The findings are listed in the following table.
      - F1 with both second-stage capacitors changed improves 28 GHz and moves no figure of the model.
      - fault requirement unmet
      - F1 changes only the two Q-side capacitors of stage 2: 11.7 degrees at 28 GHz and 10.8 at 39 GHz on the tt schematic.
-     - faults: F1 caught by quad_28_nominal, 10.1 to 13.2 degrees over the five corners; F2 caught by steps_typ, 24.8 degrees at tt.
+     - faults: F1 caught by quad_28_nominal, 10.1 to 13.2 degrees over the five corners, and by the model's own row model_quad_28 (R17); F2 caught by steps_typ, 24.8 degrees at tt.
    * - D12
      - Planted faults rerun rows at every corner, pushing CI past 30 minutes.
      - costs the CI aim
@@ -122,7 +122,7 @@ The first transistor-level cut was read as a design review, netlists, benches an
      - The VREF_D regulator had 41 degrees of margin at slow_hot and no bench; the replica loop had none either.
      - blocks stability evidence
      - Every loop has a pair of break ports in hq_bias; the loop bench (tools/loopgain.py) opens each in turn with the channel as its load; Miller capacitor 0.9 to 2.7 pF.
-     - bias: loop_margin at least 59.2 degrees (fast_hot), bias_margin at least 87.9 degrees. settles: 0.65 mV at tt, 9.9 mV at slow_hot against 1 mV, pending with three attempts (doc/notes/settles.md).
+     - bias: loop_margin at least 59.1 degrees (fast_hot), bias_margin at least 87.9 degrees, with the corner supplies (R16). settles: 0.65 mV at tt, 9.9 mV at slow_hot against 1 mV, pending with three attempts (doc/notes/settles.md).
    * - R4
      - VREF_D = VCC - d put the supply and sheet spread on the input pairs: 1.61 V at fast_hot.
      - blocks vce_max
@@ -147,7 +147,7 @@ The first transistor-level cut was read as a design review, netlists, benches an
      - 48 of 150 quadrature samples and one sweep sample had no operating point; 75 minutes on 8 cores.
      - blocks mismatch rows and the CI aim
      - Bias block without guesses or VCC-relative loops; gmin stepping from the start to 1e-10 S, at most 20 Newton iterations a step; strict error handling stops a deck at its first failed analysis.
-     - every corner and all 150 quadrature samples and 3 sweep samples converged. Wall time 2266 s on 8 cores, 179 CPU minutes, still over the 150 allowed (doc/notes/cpu-budget.md).
+     - every corner and all 150 quadrature samples and 3 sweep samples converged. Wall time 1644 s on 8 cores, 175 CPU minutes with the model bench, still over the 150 allowed (doc/notes/cpu-budget.md).
    * - R9
      - Nominal quadrature error up to 2.8 degrees and the pairs' area draws give 6.9 degrees in the worst of 30 samples.
      - blocks quad_28, quad_39
@@ -184,7 +184,7 @@ The first transistor-level cut was read as a design review, netlists, benches an
      - Quad instances and emitter resistors instead; no new diodes.
      - power at tt: 122.7 mW against 130 mW.
 
-The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed`, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch, on the design of this table. Every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.2 degrees and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the locked slow and hot corners: settles at all six (1.33 to 3.11 mV against 1 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB) against -3 dB; both are listed in signoff/pending (crossed_settles, crossed_gain_39). The power bench gives 156.7 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.
+The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed`, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch, on the design of this table. Every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.3 degrees (fast_hot_low, from the rerun of make crossed after the fix of R16) and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the locked slow and hot corners: settles at all six (1.33 to 3.11 mV against 1 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB) against -3 dB; both are listed in signoff/pending (crossed_settles, crossed_gain_39). The power bench gives 156.7 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.
 
 4. Findings of the model and the long records
 =============================================
