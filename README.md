@@ -57,6 +57,8 @@ The drawn core has its own sign-off, `signoff run signoff/hq_core.toml`, which e
 | `signoff run signoff/halquad.toml` | 1644 s | 10 503 s (175 min) |
 | `signoff run signoff/hq_core.toml` | 38 s | 131 s |
 
+`.ci/run` on a clean clone with an empty HOME, of commit 7239961 (which differs from the README's commit in documents only), took 1744 s on 8 cores: pytest 256 passed, `signoff run signoff/halquad.toml` ended SIGNOFF OPEN in 1621 s (spec 24 of 29 items, every failing item pending; faults 3 of 3 caught) and `signoff run signoff/hq_core.toml` SIGNOFF PASS in 32 s.
+
 The CPU time is over the 150 minutes that a 2-core CI machine allows for; it is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md.
 
 The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.09 deg of the transistors' at the five locked corners and at all 27 corners of `make corners`. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.04 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). doc/datasheet.rst gives every figure with its corner and source.
@@ -116,4 +118,5 @@ The repository is laid out as follows.
 | layout/ | the KLayout script that draws hq_core, and the one that pictures it |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet (datasheet.rst with its generated characteristics.rst and plots/), the core's layout, the design review table and the design notes |
+| results/ | the long records of section 3, each naming the command that made it |
