@@ -101,8 +101,13 @@ crossed: core-gds
 # core-gds writes build/gds/hq_core.gds from spice/hq_core.sp; core signs it
 # off and runs the channel's quadrature bench on its extraction. CORE_ARGS
 # passes sign-off options, such as -j 2 on a shared machine.
+# The kit's PCell library writes and deletes a fixed file in the temporary
+# folder when it loads, so two layout builds at once (the two F1 fault
+# entries, say) break each other; each build gets a folder of its own.
 core-gds:
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(LAYOUT_PYTHON) layout/core.py
+	@tmp=$$(mktemp -d) && \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/core.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 core: core-gds
 	$(SIGNOFF) run signoff/hq_core.toml $(CORE_ARGS)

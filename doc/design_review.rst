@@ -215,3 +215,8 @@ The findings below came from the first runs of the model bench, make corners and
      - costs cpu_budget
      - Six fit points in one deck with both bands from one ac each; the Verilator build without unrolling and at -O0 (14 s, same output text); the CI p1db bench moved to the cheaper record deck (172 s against 1044 s, -17.51 against -17.52 dBm).
      - model bench: 150 to 250 s of CPU a corner in make corners.
+   * - R19
+     - The two F1 fault entries build the layout at the same time, and the kit's PCell library writes and deletes one fixed temporary file as it loads (doc/notes/pycell-temp-file.md).
+     - fails CI at random
+     - make core-gds gives each build its own temporary folder.
+     - clean-clone CI of 5b25584: f1_ppf_q_caps_model's build failed. Six builds at once: 8 of 18 failed before the fix, 0 of 18 after it.

@@ -57,7 +57,7 @@ The drawn core has its own sign-off, `signoff run signoff/hq_core.toml`, which e
 | `signoff run signoff/halquad.toml` | 1644 s | 10 503 s (175 min) |
 | `signoff run signoff/hq_core.toml` | 38 s | 131 s |
 
-`.ci/run` on a clean clone with an empty HOME, of commit 7239961 (which differs from the README's commit in documents only), took 1744 s on 8 cores: pytest 256 passed, `signoff run signoff/halquad.toml` ended SIGNOFF OPEN in 1621 s (spec 24 of 29 items, every failing item pending; faults 3 of 3 caught) and `signoff run signoff/hq_core.toml` SIGNOFF PASS in 32 s.
+`.ci/run` on a clean clone with an empty HOME, of commit 7239961, took 1744 s on 8 cores: pytest 256 passed, `signoff run signoff/halquad.toml` ended SIGNOFF OPEN in 1621 s (spec 24 of 29 items, every failing item pending; faults 3 of 3 caught) and `signoff run signoff/hq_core.toml` SIGNOFF PASS in 32 s. The same run of 5b25584 (documents changed only) failed one fault entry, because the two F1 entries built the layout at the same time and the kit's PCell library shares one temporary file (doc/notes/pycell-temp-file.md); `make core-gds` now gives each build its own temporary folder. The full `.ci/run` was not repeated after that fix, because the session had less time left than twice its wall time; the checks run on a clean clone of the fix are listed in the closing note of this work.
 
 The CPU time is over the 150 minutes that a 2-core CI machine allows for; it is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md.
 
