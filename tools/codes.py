@@ -179,6 +179,8 @@ def table_text(choice, source):
 def code_bits(code):
     """Sign-magnitude bits 4..0 of a code: sign (1 = negative), then magnitude."""
     magnitude = abs(code)
+    if magnitude > 15:
+        raise ValueError(f"code {code} out of range")
     return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 

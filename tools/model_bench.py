@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import command_bench  # noqa: E402
+from codes import code_bits  # noqa: E402
 import metrics  # noqa: E402
 import model_fit  # noqa: E402
 from command_bench import RunError, read_columns  # noqa: E402
@@ -37,14 +38,6 @@ FIT_CODES = (
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-
-def code_bits(code):
-    """Sign-magnitude pins 4..0: sign (1 = negative), then magnitude."""
-    magnitude = abs(code)
-    if magnitude > 15:
-        raise ValueError(f"code {code} out of range")
-    return [1 if code < 0 else 0] + [(magnitude >> bit) & 1 for bit in (3, 2, 1, 0)]
-
 
 def code_lines(codes):
     lines = []
