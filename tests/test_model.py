@@ -272,6 +272,87 @@ def test_block_reader_refuses_a_missing_band(tmp_path):
 
 
 # ---------------------------------------------------------------------------
+# State by state
+# ---------------------------------------------------------------------------
+
+def typed_transistors():
+    lines = (ROOT / "tests" / "cases" / "model_transistors_tt.txt").read_text().split("\n")
+    rows = [line.split() for line in lines[2:] if line.strip()]
+    assert [int(row[0]) for row in rows] == list(range(metrics.STATES))
+    return [(float(row[1]), float(row[2])) for row in rows]
+
+
+def offset_states(level_db, offset_deg):
+    return [(level_db, offset_deg + 7.0 * state) for state in range(metrics.STATES)]
+
+
+def as_gains(states):
+    return [cmath.rect(10 ** (level / 20), math.radians(phase)) for level, phase in states]
+
+
+def known_pair():
+    """States 5 and 20 off by +-0.7 deg and state 9 by 0.3 dB, on a 170 deg offset."""
+    # The two phase errors have opposite signs so that the circular mean
+    # stays on the offset itself. One error alone would move the mean by a
+    # thirty-second of it, and the figure would come out below 0.7.
+    reference = offset_states(1.5, -40.0)
+    shifted = [(level, phase + 170.0) for level, phase in reference]
+    shifted[5] = (shifted[5][0], shifted[5][1] + 0.7)
+    shifted[20] = (shifted[20][0], shifted[20][1] - 0.7)
+    shifted[9] = (shifted[9][0] + 0.3, shifted[9][1])
+    return reference, shifted
+
+
+@pytest.mark.parametrize("order", ["model_first", "transistors_first"])
+def test_state_differences_find_known_errors(order):
+    reference, shifted = known_pair()
+    first, second = reference, as_gains(shifted)
+    if order == "transistors_first":
+        first, second = second, first
+    phase, gain = model_bench.state_differences(first, second)
+    assert phase == pytest.approx(0.7, abs=1e-9)
+    assert gain == pytest.approx(0.3, abs=1e-9)
+
+
+def test_state_differences_ignore_a_constant_phase_offset():
+    reference = offset_states(2.0, 10.0)
+    shifted = [(level, phase - 150.0) for level, phase in reference]
+    phase, gain = model_bench.state_differences(reference, shifted)
+    assert phase == pytest.approx(0.0, abs=1e-9)
+    assert gain == 0.0
+
+
+def garbled_states():
+    good = offset_states(1.0, 0.0)
+    nan_phase = list(good)
+    nan_phase[7] = (1.0, math.nan)
+    nan_gain = as_gains(good)
+    nan_gain[31] = complex(math.nan, 0.0)
+    return {"short": good[:31], "long": good + good[:1], "nan_phase": nan_phase, "nan_gain": nan_gain,
+            "zero_gain": as_gains(good)[:31] + [0j], "triple": good[:31] + [(1.0, 0.0, 0.0)]}
+
+
+@pytest.mark.parametrize("case", sorted(garbled_states()))
+def test_state_differences_refuse_garbled_states(case):
+    good = offset_states(1.0, 0.0)
+    with pytest.raises(model_bench.RunError):
+        model_bench.state_differences(garbled_states()[case], good)
+    with pytest.raises(model_bench.RunError):
+        model_bench.state_differences(good, garbled_states()[case])
+
+
+def test_exact_steps_miss_the_transistors():
+    # An error-free model with the transistors' gains: the transistors' own
+    # per-state phase error, about 0.73 deg at tt, must show against it.
+    transistors = typed_transistors()
+    ideal = [(level, transistors[0][1] + metrics.STEP_DEG * state)
+             for state, (level, _) in enumerate(transistors)]
+    phase, gain = model_bench.state_differences(ideal, transistors)
+    assert phase > 0.5
+    assert gain == 0.0
+
+
+# ---------------------------------------------------------------------------
 # Both simulators
 # ---------------------------------------------------------------------------
 

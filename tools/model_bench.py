@@ -241,6 +241,40 @@ def write_records(folder, model):
 
 
 # ---------------------------------------------------------------------------
+# State comparison
+# ---------------------------------------------------------------------------
+
+def state_levels(states):
+    """(gain in dB, phase in deg) of each state, from complex gains or from such pairs."""
+    states = list(states)
+    if len(states) != metrics.STATES:
+        raise RunError(f"{len(states)} states, not {metrics.STATES}")
+    levels = []
+    for state, value in enumerate(states):
+        try:
+            if isinstance(value, (tuple, list)):
+                level, phase = (float(part) for part in value)
+            else:
+                level, phase = metrics.gain_db(value), metrics.phase_deg(value)
+        except (TypeError, ValueError):
+            raise RunError(f"state {state} is not a gain") from None
+        if not (math.isfinite(level) and math.isfinite(phase)):
+            raise RunError(f"state {state} is not finite")
+        levels.append((level, phase))
+    return levels
+
+
+def state_differences(first, second):
+    """Largest |phase difference| of two state lists, mean offset removed, and largest |gain difference|."""
+    first, second = state_levels(first), state_levels(second)
+    phases = [metrics.wrap_deg(one[1] - other[1]) for one, other in zip(first, second)]
+    offset = metrics.circular_mean_deg(phases)
+    phase_max = metrics.worst(abs(metrics.wrap_deg(phase - offset)) for phase in phases)
+    gain_max = metrics.worst(abs(one[0] - other[0]) for one, other in zip(first, second))
+    return phase_max, gain_max
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
@@ -284,7 +318,10 @@ def main():
         write_records(folder, model)
 
         # transistors
-        transistor_rms = metrics.phase_rms_deg(transistor_gains(folder))
+        transistors = transistor_gains(folder)
+        transistor_rms = metrics.phase_rms_deg(transistors)
+        states = [model["state"][(28, "a", state)] for state in range(metrics.STATES)]
+        state_phase, state_gain = state_differences(states, transistors)
     except (RunError, model_fit.FitError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -294,6 +331,8 @@ def main():
     print(metrics.figure_line("phase_rms_28_delta_deg", abs(model_rms - transistor_rms)))
     print(metrics.figure_line("phase_rms_28_model_deg", model_rms))
     print(metrics.figure_line("phase_rms_28_transistor_deg", transistor_rms))
+    print(metrics.figure_line("state_phase_max_28_deg", state_phase))
+    print(metrics.figure_line("state_gain_max_28_db", state_gain))
     for band in model_fit.BANDS:
         print(metrics.figure_line(f"fit_residual_{band}_pct", 100 * parameters["residual"][band]))
         print(metrics.figure_line(f"quad_{band}_deg", max(abs(figures[f"quad_{band}_{beam}_deg"])
