@@ -249,6 +249,20 @@ def headroom(devices, time, nodes, raw_path):
     return results
 
 
+def conducting_vce(devices, time, nodes, raw_path, vbe_on):
+    """Worst (Vce, device, time) over every point where the npn13G2 conducts (Vbe above vbe_on)."""
+    points = range(len(time))
+    vce = []
+    for name, (collector, base, emitter) in devices["npn"]:
+        vc = _voltages(raw_path, nodes, name, collector, points)
+        vb = _voltages(raw_path, nodes, name, base, points)
+        ve = _voltages(raw_path, nodes, name, emitter, points)
+        vce += [(c - e, name, time[index]) for c, b, e, index in zip(vc, vb, ve, points) if b - e > vbe_on]
+    if not vce:
+        raise metrics.DataError(raw_path, f"no npn13G2 conducts at any point (Vbe above {vbe_on} V)")
+    return _pick(vce, operator.gt)
+
+
 def _pick(entries, choose):
     # Ties go to the first device in listing order.
     best = entries[0]

@@ -6,7 +6,9 @@
 * at 50 ns kicks the channel; the last 5 ns must be quiet on every output
 * pin, tail node and bias node. Power is taken from the transient, never
 * from an op. IREF ramps with the supplies, so the run starts from a
-* genuinely dead circuit.
+* genuinely dead circuit. The expanded listing and every node voltage go to
+* power.lst and power.raw, from which benches/power_post.py takes the
+* largest Vce of a conducting npn13G2 over the whole run.
 
 .include $ROOT/benches/fixture.sp
 
@@ -22,7 +24,10 @@
 
 .control
 set noaskquit
+listing e > power.lst
 run
+set filetype = binary
+write power.raw
 
 * power, 90 to 100 ns
 let p_vcc_w = -v(vcc)*i(vvcc)
@@ -66,6 +71,11 @@ meas tran pp_bq_vn pp v(xdut.xback.bq_vn) from=95n to=100n
 
 
 
+* start-up holds, which must have let go
+meas tran hold_end avg v(xdut.xbias.hold) from=95n to=100n
+meas tran holdb_end avg v(xdut.xbias.holdb) from=95n to=100n
+meas tran hold2_end avg v(xdut.xbias.hold2) from=95n to=100n
+
 * totals
 let total_mw = 1e3*(p_vcc + p_lv + p_ref)
 print total_mw
@@ -78,5 +88,13 @@ foreach node pp_outap pp_outan pp_outbp pp_outbn pp_ai_e pp_aq_e pp_bi_e pp_bq_e
 end
 let ringing_pp_mv = 1e3*worst
 print ringing_pp_mv
+let hold_release_v = hold_end
+foreach node holdb_end hold2_end
+  let value = $node
+  if value gt hold_release_v
+    let hold_release_v = value
+  end
+end
+print hold_release_v
 .endc
 .end

@@ -32,6 +32,19 @@ foreach band 28 39
 
     * gains at the pins
     ac lin 1 $freq $freq
+
+    * The input is not terminated, so the pins see more than half the EMF.
+    * The datasheet refers the gain to the EMF with this ratio, which no
+    * code moves.
+    if $state eq 0
+      if $band eq 28
+        let pins_per_emf_28_db = db(v(rfp)-v(rfn))
+        print pins_per_emf_28_db
+      else
+        let pins_per_emf_39_db = db(v(rfp)-v(rfn))
+        print pins_per_emf_39_db
+      end
+    end
     let gain = (v(outap)-v(outan))/(v(rfp)-v(rfn))
     let gain_re = real(gain)
     let gain_im = imag(gain)

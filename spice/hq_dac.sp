@@ -25,9 +25,9 @@ Xbypass_n  VCTL_N GND cap_cmim w=45u l=45u          ; 3 pF, 2.2 ohm at 24 GHz
 * The diode sits under its own switch and cascode replicas, so its drain
 * matches the output sources and the 16:5 unit ratio holds. A unit finger is
 * 1 x 4 um at 6.25 uA.
-Xref        ref_src    IDAC     GND        GND    sg13_lv_nmos w=16u  l=4u    ng=16 as=5.44p  ad=5.44p  ps=42.88u  pd=42.88u   ; 16 unit fingers, 100 uA
-Xref_sw     ref_casc   VDD_LV   ref_src    GND    sg13_lv_nmos w=6.4u l=0.13u ng=4  as=2.18p  ad=2.18p  ps=15.52u  pd=15.52u   ; switch replica, 3.2 Iu
-Xref_cas    IDAC       VCASN    ref_casc   GND    sg13_hv_nmos w=64u  l=0.45u ng=16 as=21.76p ad=21.76p ps=138.88u pd=138.88u  ; cascode replica, 3.2 Iu
+Xref        ref_src    IDAC     GND        GND    sg13_lv_nmos w=32u  l=4u    ng=32 as=10.88p ad=10.88p ps=85.76u  pd=85.76u   ; 32 unit fingers, 200 uA
+Xref_sw     ref_casc   VDD_LV   ref_src    GND    sg13_lv_nmos w=12.8u l=0.13u ng=8 as=4.35p  ad=4.35p  ps=31.04u  pd=31.04u   ; switch replica, 3.2 Iu
+Xref_cas    IDAC       VCASN    ref_casc   GND    sg13_hv_nmos w=128u l=0.45u ng=32 as=43.52p ad=43.52p ps=277.76u pd=277.76u  ; cascode replica, 3.2 Iu
 
 * ---------------------------------------------------------------------------
 * Fixed unit currents

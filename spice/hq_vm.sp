@@ -96,6 +96,6 @@ XQcn1 OUT_N VB_CB EN GND npn13G2 Nx=4
 XQcn2 OUT_N VB_CB EN GND npn13G2 Nx=4
 XQcn3 OUT_N VB_CB EN GND npn13G2 Nx=4
 XCB1  VB_CB VCC cap_cmim w=36u l=36u  $ 2 pF: 2.8 ohm at 28 GHz
-XCB2  VB_CB GND cap_cmim w=36u l=36u  $ 2 pF, half to each rail
+XCB2  VB_CB VCC cap_cmim w=36u l=36u  $ 2 pF, to VCC so VB_CB follows the supply ramp
 
 .ends hq_vm

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_headroom.py    headroom post script on made-up runs
+# test_headroom.py    headroom and start-up post scripts on made-up runs
 # ---------------------------------------------------------------------------
 import os
 import shutil
@@ -31,20 +31,20 @@ KNOWN_WORST = {
 }
 
 
-def run(folder=None, argument=None):
+def run(folder=None, argument=None, script="headroom_post.py"):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    command = [sys.executable, "benches/headroom_post.py"] + ([str(argument)] if argument else [])
+    command = [sys.executable, f"benches/{script}"] + ([str(argument)] if argument else [])
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
-def run_folder(tmp_path, listing="known", raw="known"):
+def run_folder(tmp_path, listing="known", raw="known", bench="headroom"):
     if listing is not None:
-        shutil.copy(CASES / f"headroom_{listing}.lst", tmp_path / "headroom.lst")
+        shutil.copy(CASES / f"headroom_{listing}.lst", tmp_path / f"{bench}.lst")
     if raw is not None:
-        shutil.copy(CASES / f"headroom_{raw}.raw", tmp_path / "headroom.raw")
+        shutil.copy(CASES / f"headroom_{raw}.raw", tmp_path / f"{bench}.raw")
     return tmp_path
 
 
@@ -165,5 +165,107 @@ def test_missing_file(tmp_path, listing, raw, missing):
 
 def test_no_run_folder():
     result = run()
+    assert result.returncode != 0
+    assert "no run folder" in result.stderr
+
+# ---------------------------------------------------------------------------
+# Start-up Vce of the power bench
+# ---------------------------------------------------------------------------
+# benches/power_post.py reads the same listing and raw format over the whole
+# run, and counts a device only while its Vbe is above 0.65 V.
+
+def run_power(folder=None):
+    return run(folder, script="power_post.py")
+
+
+def power_folder(tmp_path, listing="known", raw="known"):
+    return run_folder(tmp_path, listing, raw, bench="power")
+
+
+def parse_startup(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    worst = None
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+        else:
+            label, kind, figure, device, value, unit, at, moment, ns = line.split()
+            assert (label, kind, figure, unit, at, ns) == ("worst", "startup", "vce:", "V", "at", "ns")
+            worst = (device, float(value), float(moment))
+    return values, worst
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+# tests/cases/make_headroom.py gives the node voltages. Over the whole run xa
+# conducts throughout and peaks at Vce 2.80 V at 0.5 ns, outside the
+# headroom bench's window; xb peaks at 1.30 V.
+
+@pytest.mark.parametrize("listing", ["known", "reversed"])
+def test_whole_run_worst(tmp_path, listing):
+    values, worst = parse_startup(run_power(power_folder(tmp_path, listing=listing)))
+    assert values["npn_count"] == 2
+    assert values["startup_vce_max_v"] == pytest.approx(2.80, abs=1e-4)
+    assert worst == ("q.xa.qnpn13g2", pytest.approx(2.80, abs=1e-4), pytest.approx(0.5, abs=1e-4))
+
+
+@pytest.mark.parametrize("listing", ["known", "reversed"])
+def test_device_that_does_not_conduct_is_left_out(tmp_path, listing):
+    # xa is cut off at its 2.80 V point and xb at its 1.30 V point
+    values, worst = parse_startup(run_power(power_folder(tmp_path, listing=listing, raw="startup")))
+    assert values["startup_vce_max_v"] == pytest.approx(1.20, abs=1e-4)
+    assert worst == ("q.xa.qnpn13g2", pytest.approx(1.20, abs=1e-4), pytest.approx(0.8, abs=1e-4))
+
+
+def test_power_swapped_collector(tmp_path):
+    # xa with collector and emitter exchanged has Vbe = 1.25 - Vc, never above
+    # 0.65 V, so xb's 1.30 V is the worst
+    values, worst = parse_startup(run_power(power_folder(tmp_path, listing="swapped")))
+    assert values["startup_vce_max_v"] == pytest.approx(1.30, abs=1e-4)
+    assert worst[0] == "q.xb.qnpn13g2"
+
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+def test_nothing_conducts(tmp_path):
+    result = run_power(power_folder(tmp_path, raw="off"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no npn13G2 conducts" in result.stderr
+
+
+@pytest.mark.parametrize("listing", ["no_npn", "cut"])
+def test_power_bad_listing(tmp_path, listing):
+    result = run_power(power_folder(tmp_path, listing=listing))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "power.lst" in result.stderr
+
+
+@pytest.mark.parametrize("raw", ["no_collector", "word", "truncated", "backwards", "binary_cut"])
+def test_power_bad_raw(tmp_path, raw):
+    result = run_power(power_folder(tmp_path, raw=raw))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "power.raw" in result.stderr
+
+
+@pytest.mark.parametrize("listing, raw, missing", [
+    (None, "known", "power.lst"),
+    ("known", None, "power.raw"),
+])
+def test_power_missing_file(tmp_path, listing, raw, missing):
+    result = run_power(power_folder(tmp_path, listing=listing, raw=raw))
+    assert result.returncode != 0
+    assert missing in result.stderr and "cannot read" in result.stderr
+
+
+def test_power_no_run_folder():
+    result = run_power()
     assert result.returncode != 0
     assert "no run folder" in result.stderr

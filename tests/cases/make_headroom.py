@@ -119,6 +119,24 @@ def binary_raw(time=TIME, nodes=NODES):
     return header(names, len(time), "Binary").encode("latin-1") + data
 
 
+def startup_nodes():
+    """The known run with xa cut off at 0.5 ns, where its Vce is largest, and xb
+    cut off at 0.9 ns: over the whole run xa then peaks at 1.20 V (0.8 ns) and
+    xb at 1.10 V (0.8 ns) while conducting."""
+    nodes = dict(NODES)
+    nodes["ba"] = [1.25, 0.80, 1.25, 1.25, 1.25, 1.25]
+    nodes["bb"] = [1.00, 2.00, 1.00, 1.00, 0.60, 1.00]
+    return nodes
+
+
+def off_nodes():
+    """No npn13G2 above 0.65 V of Vbe at any point."""
+    nodes = dict(NODES)
+    nodes["ba"] = [0.80] * len(TIME)
+    nodes["bb"] = [0.60] * len(TIME)
+    return nodes
+
+
 def without(node):
     return {name: values for name, values in NODES.items() if name != node}
 
@@ -127,10 +145,13 @@ RAWS = {
     "known":     ascii_raw(),
     "short":     ascii_raw(TIME[3:], {node: values[3:] for node, values in NODES.items()}),
     "no_node":   ascii_raw(nodes=without("dh")),
+    "no_collector": ascii_raw(nodes=without("cb")),
     "word":      ascii_raw().replace("\t1.250000000e+00\n", "\t1.25O\n", 1),
     "truncated": ascii_raw().rsplit("\t", 1)[0],
     "complex":   ascii_raw(flags="complex"),
     "backwards": ascii_raw(TIME[::-1], {node: values[::-1] for node, values in NODES.items()}),
+    "startup":   ascii_raw(nodes=startup_nodes()),
+    "off":       ascii_raw(nodes=off_nodes()),
 }
 BINARY = {
     "binary":     binary_raw(),
