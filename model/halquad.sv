@@ -21,6 +21,8 @@ module halquad;
   real own_im   [2][2];
   real other_re [2][2];
   real other_im [2][2];
+  real own2_re  [2][2];
+  real own2_im  [2][2];
   real w_re     [2][2][TERMS];
   real w_im     [2][2][TERMS];
   int  code     [2][STATES][2];
@@ -52,7 +54,7 @@ module halquad;
       $fatal(1);
     end
     read_value("halquad_model_parameters");
-    if (first != 1.0) begin
+    if (first != 2.0) begin
       $display("MODEL ERROR: parameter file version %0f", first);
       $fatal(1);
     end
@@ -81,6 +83,11 @@ module halquad;
         read_value(iq == 0 ? "other_i" : "other_q");
         other_re[band][iq] = first;
         other_im[band][iq] = second;
+      end
+      for (iq = 0; iq < 2; iq++) begin
+        read_value(iq == 0 ? "own2_i" : "own2_q");
+        own2_re[band][iq] = first;
+        own2_im[band][iq] = second;
       end
       for (iq = 0; iq < 2; iq++)
         for (term = 0; term < TERMS; term++) begin
@@ -129,7 +136,8 @@ module halquad;
   // -------------------------------------------------------------------------
   // Beam gain
   // -------------------------------------------------------------------------
-  // G = gbuf * sum over cells of h0 * (1 + own |c_own|/15 + other |c_other|/15) * W(c_own)
+  // G = gbuf * sum over cells of h0 * (1 + own |x| + other |x_other| + own2 x^2) * W(c_own)
+  // with x = c_own/15 and x_other = c_other/15
   // The load factor is the cross-beam term: both beams' quads at one filter
   // tap load it, so beam A's transfer moves with beam B's code.
 
@@ -143,9 +151,11 @@ module halquad;
       c_own   = code[band][state][iq];
       c_other = code[band][other_state][iq];
       load_re = 1.0 + (own_re[band][iq] * (c_own < 0 ? -c_own : c_own)
-                       + other_re[band][iq] * (c_other < 0 ? -c_other : c_other)) / FULL;
+                       + other_re[band][iq] * (c_other < 0 ? -c_other : c_other)) / FULL
+                + own2_re[band][iq] * c_own * c_own / (FULL * FULL);
       load_im = (own_im[band][iq] * (c_own < 0 ? -c_own : c_own)
-                 + other_im[band][iq] * (c_other < 0 ? -c_other : c_other)) / FULL;
+                 + other_im[band][iq] * (c_other < 0 ? -c_other : c_other)) / FULL
+                + own2_im[band][iq] * c_own * c_own / (FULL * FULL);
 
       // gbuf * h0 * load
       t_re = gbuf_re[band] * h0_re[band][beam][iq] - gbuf_im[band] * h0_im[band][beam][iq];

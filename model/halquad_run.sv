@@ -33,10 +33,13 @@ module halquad_run;
     return $atan2(im, re) * 180.0 / PI;
   endfunction
 
+  // Levels under the floor are rounding residue, whose digits differ
+  // between the two simulators, so they print as the floor.
   function automatic real level(input real re, input real im);
     real magnitude;
     magnitude = $sqrt(re * re + im * im);
-    return magnitude > 0.0 ? 20.0 * $log10(magnitude) : FLOOR_DB;
+    if (magnitude <= 0.0) return FLOOR_DB;
+    return 20.0 * $log10(magnitude) > FLOOR_DB ? 20.0 * $log10(magnitude) : FLOOR_DB;
   endfunction
 
   // -------------------------------------------------------------------------

@@ -32,6 +32,7 @@ def ideal_parameters(quadrature_deg=0.0, buffer_gain=1.0, other=0.0):
         for cell in model_fit.CELLS:
             parameters[("own", band, cell)] = 0j
             parameters[("other", band, cell)] = complex(other)
+            parameters[("own2", band, cell)] = 0j
             parameters[("w", band, cell)] = [1 + 0j, 0j, 0j]
     return parameters
 
@@ -65,7 +66,8 @@ def synthetic_points(parameters, tables_codes):
                 out = 0j
                 for number, cell in enumerate(model_fit.CELLS):
                     load = (1 + parameters[("own", band, cell)] * abs(own[number]) / 15
-                            + parameters[("other", band, cell)] * abs(other[number]) / 15)
+                            + parameters[("other", band, cell)] * abs(other[number]) / 15
+                            + parameters[("own2", band, cell)] * (own[number] / 15) ** 2)
                     current = parameters[("h0", band, beam, cell)] * load * vbuf
                     values[f"i{beam}{cell}"] = current
                     out += model_fit.weight(parameters[("w", band, cell)], own[number]) * current
@@ -86,6 +88,8 @@ def known_parameters():
         parameters[("own", band, "q")] = -0.004 - 0.018j
         parameters[("other", band, "i")] = -0.0004 - 0.006j
         parameters[("other", band, "q")] = 0.001 - 0.007j
+        parameters[("own2", band, "i")] = 0.002 + 0.009j
+        parameters[("own2", band, "q")] = -0.001 + 0.008j
         parameters[("w", band, "i")] = [cmath.rect(33.3, 2.8), cmath.rect(4.3, -0.04), cmath.rect(11.6, 2.9)]
         parameters[("w", band, "q")] = [cmath.rect(33.1, 2.83), cmath.rect(4.4, -0.06), cmath.rect(11.8, 2.88)]
     return parameters
@@ -236,7 +240,7 @@ def garbles():
         "truncated": "\n".join(lines[:40]) + "\n",
         "swapped":   "\n".join(swapped),
         "word":      "\n".join(lines).replace(lines[5].split()[1], "nan_value", 1),
-        "version":   "\n".join(lines).replace("halquad_model_parameters 1 0", "halquad_model_parameters 2 0"),
+        "version":   "\n".join(lines).replace("halquad_model_parameters 2 0", "halquad_model_parameters 3 0"),
         "code":      "\n".join(lines).replace(lines[-3], "code_39 16 0"),
         "no_end":    "\n".join(line for line in lines if not line.startswith("end")),
     }

@@ -8,7 +8,7 @@ BEAMS     = ("a", "b")
 CELLS     = ("i", "q")
 FULL      = 15.0
 MAGIC     = "halquad_model_parameters"
-VERSION   = 1
+VERSION   = 2
 
 
 class FitError(ValueError):
@@ -106,7 +106,9 @@ def fit(points):
             for cell in CELLS:
                 parameters[("h0", band, beam, cell)] = idle[f"i{beam}{cell}"] / idle["vbuf"]
 
-        # filter load: own and other beam's code magnitude at the same tap
+        # filter load: own and other beam's code magnitude at the same tap,
+        # and the square of the own code, since the quad's pull on its pair's
+        # Cbc bends with code
         for number, cell in enumerate(CELLS):
             design, observed = [], []
             for codes, signals in points[1:]:
@@ -114,11 +116,13 @@ def fit(points):
                 for beam, own, other in (("a", codes[number], codes[2 + number]),
                                          ("b", codes[2 + number], codes[number])):
                     bare = parameters[("h0", band, beam, cell)]
-                    design.append([complex(abs(own) / FULL), complex(abs(other) / FULL)])
+                    design.append([complex(abs(own) / FULL), complex(abs(other) / FULL),
+                                   complex((own / FULL) ** 2)])
                     observed.append(values[f"i{beam}{cell}"] / values["vbuf"] / bare - 1.0)
-            own_term, other_term = least_squares(design, observed)
+            own_term, other_term, square_term = least_squares(design, observed)
             parameters[("own", band, cell)] = own_term
             parameters[("other", band, cell)] = other_term
+            parameters[("own2", band, cell)] = square_term
 
         # cell weight laws, pooled over both beams
         design, observed = [], []
@@ -151,6 +155,7 @@ def parameter_lines(parameters, tables):
                    for beam in BEAMS for cell in CELLS]
         values += [(f"own_{cell}", parameters[("own", band, cell)]) for cell in CELLS]
         values += [(f"other_{cell}", parameters[("other", band, cell)]) for cell in CELLS]
+        values += [(f"own2_{cell}", parameters[("own2", band, cell)]) for cell in CELLS]
         values += [(f"w_{cell}_{term}", parameters[("w", band, cell)][term])
                    for cell in CELLS for term in range(LAW_TERMS)]
         lines += [f"{name} {value.real:.9e} {value.imag:.9e}" for name, value in values]
@@ -176,7 +181,8 @@ def beam_gain(parameters, tables, band, beam, state, other_state):
     total = 0j
     for number, cell in enumerate(CELLS):
         load = (1.0 + parameters[("own", band, cell)] * abs(own_codes[number]) / FULL
-                + parameters[("other", band, cell)] * abs(other_codes[number]) / FULL)
+                + parameters[("other", band, cell)] * abs(other_codes[number]) / FULL
+                + parameters[("own2", band, cell)] * (own_codes[number] / FULL) ** 2)
         transfer = parameters[("gbuf", band)] * parameters[("h0", band, beam, cell)] * load
         total += transfer * weight(parameters[("w", band, cell)], own_codes[number])
     return total
