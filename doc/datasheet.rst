@@ -160,7 +160,7 @@ Every limit below is the specification's. Rows marked as own rows are the projec
 4.2 Typical curves
 ------------------
 
-The curves below come from `make plots` on 2026-12-20, at tt, with schematic blocks and the extracted core. Each picture names its script and run in its lower margin.
+The curves below come from `make plots` on 2026-12-20, at tt, with schematic blocks and the extracted core, on the design before the bias block's start-up rework. The rows of section 4.1 come from the rebuilt design, whose mean gain at tt is 0.1 dB higher. Each picture names its script and run in its lower margin.
 
 .. figure:: plots/states.png
    :width: 100%
@@ -177,6 +177,51 @@ The curves below come from `make plots` on 2026-12-20, at tt, with schematic blo
 
    Figure 3. Gain of both beams and noise figure of beam A at state 0 of the 28 GHz table, and the quadrature error of the input-pair collector currents with every code at 0, from 24 to 40 GHz in 1 GHz steps. The band bench (benches/band.sp, run by `signoff sim benches/plots.toml band --corner tt`) gave a noise figure of 10.4 to 13.9 dB and at most 1.64 degrees of quadrature error over the band.
 
+4.3 Bias branches
+-----------------
+
+The bias block draws 3.79 mA from VCC at tt, and IREF brings 0.1 mA more. Its pass device feeds VREF_D with 3.97 mA more, of which the DACs' diode loads take 4 x 0.99 mA and the sense chain 50 uA. The following table gives every branch, from `tools/blockrun.sh benches/blocks/bias_branches.sp tt` (an operating point of the whole channel with the bias block on a supply of its own, all blocks schematic).
+
+=================================  ============  ==================================================================
+Branch                             Current (uA)  Serves
+=================================  ============  ==================================================================
+reference mirror (from IREF)       98            every other current; the bench's IREF
+beta helper                        20            the mirror's base current and its 20 uA bleed
+PMOS reference line and PTAT core  390           100 uA reference, 200 uA summing node, 100 uA diode stack
+NMOS bias line                     99            error amplifier, comparator, follower sinks
+PTAT line                          192           its own diode and the line that sets VB_CB's drop
+modulator tail references          193           the two hq_vm tails, 6 mA a cell
+DAC references                     771           the four hq_dac reference diodes, 200 uA each
+replica loop                       238           VB_INR, the reference of VB_IN and VREF_D
+VB_IN follower                     132           VB_IN and the eight input-pair bases
+VB_BUF follower and lift           158           VB_BUF, 0.35 V above the follower
+flat current                       155           the allowance of VREF_D and the fixed part of VB_CAS's drop
+Vt ln(8) cell                      51            the buffer tail reference
+buffer tail reference              102           the hq_buf tail, 6 mA
+error amplifier                    195           VREF_D
+start-up order                     71            the comparator (50 uA), HOLD and HOLDB pull-ups
+VB_CAS drop                        195           the buffer cascode bases, 0.65 V plus 0.2 V tracking the tail
+VB_CB drop                         395           the combiner bases, 0.22 V at 27 C
+VCASN                              395           the DAC cascode gates, 12 pF in four DACs
+=================================  ============  ==================================================================
+
+The replica now runs at 200 uA instead of 750 uA, because its output drives only a base and two gates, and VB_CAS's drop no longer needs a branch of its own from the Vt ln(8) cell. The start-up order, the faster error amplifier and the DAC references at 200 uA, which settling needs (doc/notes/settles.md), take that back, so the block still draws about as much as before. Halving VCASN's and VB_CB's currents left both nodes moving by up to 3 mV at 95 to 100 ns and was undone. The sign-off run of section 4.1 gives 123.3 mW at tt, so 6.7 mW are left under the 130 mW limit for the quadrature path.
+
+4.4 Gain referred to the source EMF
+-----------------------------------
+
+The input is not terminated, so the input pins see almost the whole EMF of the 100 ohm source, where a matched input would see half of it (-6.02 dB). The rows give the gain from the pins. The sweep bench prints the ratio of the pins' voltage to the EMF (pins_per_emf_28_db and pins_per_emf_39_db), which no code moves, and the gain from the EMF to the load is the pin-referred gain plus that ratio. The following table gives the mean gain of the worse beam both ways, from the sweep bench of the sign-off run of section 4.1.
+
+=========  ==============  ============  ==============  ============  ==============  ============
+Corner     Pins/EMF 28     Mean gain 28  From EMF 28     Pins/EMF 39   Mean gain 39    From EMF 39
+=========  ==============  ============  ==============  ============  ==============  ============
+tt         -0.75 dB        +3.12 dB      +2.37 dB        -1.18 dB      -0.60 dB        -1.78 dB
+slow_cold  -0.75 dB        +0.99 dB      +0.24 dB        -1.20 dB      -2.77 dB        -3.97 dB
+slow_hot   -0.98 dB        -0.28 dB      -1.25 dB        -1.55 dB      -5.05 dB        -6.60 dB
+fast_cold  -0.58 dB        +5.89 dB      +5.30 dB        -0.89 dB      +3.90 dB        +3.01 dB
+fast_hot   -0.71 dB        +4.74 dB      +4.03 dB        -1.10 dB      +1.47 dB        +0.36 dB
+=========  ==============  ============  ==============  ============  ==============  ============
+
 5. Model and array
 ==================
 
@@ -185,36 +230,38 @@ The curves below come from `make plots` on 2026-12-20, at tt, with schematic blo
 
 The behavioural model (model/halquad.sv) is real-number SystemVerilog and runs in Icarus and Verilator, which must give the same text to four decimals. It gives each beam's complex gain at a state as the buffer gain times the sum, over the I and Q cells, of the filter-and-pair transfer, a load factor and the cell's weight at its code:
 
-``G = gbuf * sum over cells of h0 * (1 + own |c_own| / 15 + other |c_other| / 15) * W(c_own)``
+``G = gbuf * sum over cells of h0 * (1 + own |x| + other |x_other| + own2 x^2) * W(c_own)``
 
-with the weight ``W(c) = w0 x + w1 x|x| + w2 x^3`` at ``x = c / 15``. The load factor is the cross-beam term: both beams' input pairs hang on the same filter tap, and the code of each quad moves the load that its pair puts there. The model bench (tools/model_bench.py) takes every parameter from block runs of the transistors at the same corner, in one ngspice deck with a zero-volt probe in each input-pair collector: the buffer from the filter input over the pins, the filter and pairs from the probe currents, and the cells from each beam's output over those currents at six code points. Both bands come from the same runs. The same deck then steps beam A through its 32 states at 28 GHz, with beam B at the same state as in the sweep bench, and the row model_agreement holds the difference of the two rms phase errors.
+with ``x = c_own / 15``, ``x_other = c_other / 15`` and the weight ``W(c) = w0 x + w1 x|x| + w2 x^3``. The load factor holds the cross-beam term: both beams' input pairs hang on the same filter tap, and the code of each quad moves the load that its pair puts there. Its square term follows the bend of that load with the own code (doc/notes/model-per-state.md). The model bench (tools/model_bench.py) takes every parameter from block runs of the transistors at the same corner, in one ngspice deck with a zero-volt probe in each input-pair collector: the buffer from the filter input over the pins, the filter and pairs from the probe currents, and the cells from each beam's output over those currents at six code points. Both bands come from the same runs. The same deck then steps beam A through its 32 states at 28 GHz, with beam B at the same state as in the sweep bench, and the row model_agreement holds the difference of the two rms phase errors.
 
-The following table gives the model's figures at tt from `make model` on 2026-12-20 (results/model.txt), with the transistor figure beside it.
+The following table gives the model's figures at tt from `make model` on 2026-12-20 (results/model.txt), on the rebuilt bias block, with the transistor figures beside them.
 
 ====================================================  ===========  ===========  =========
 Figure                                                28 GHz       39 GHz       Source
 ====================================================  ===========  ===========  =========
-rms phase error, beam A, model                        0.387 deg    0.395 deg    model
-rms phase error, beam A, transistors                  0.455 deg    -            schematic, hq_core extracted
-difference (row model_agreement, at most 1.5 deg)     0.068 deg    -            both
-rms gain error, beam A                                0.664 dB     0.733 dB     model
-mean gain, beam A                                     3.01 dB      -0.71 dB     model
-largest step error, beam A                            1.12 deg     0.86 deg     model
+rms phase error, beam A, model                        0.433 deg    0.470 deg    model
+rms phase error, beam A, transistors                  0.472 deg    -            schematic, hq_core extracted
+difference (row model_agreement, at most 1.5 deg)     0.040 deg    -            both
+largest per-state phase difference, mean removed      0.235 deg    -            both
+largest per-state gain difference                     0.029 dB     -            both
+rms gain error, beam A                                0.664 dB     0.715 dB     model
+mean gain, beam A                                     3.12 dB      -0.59 dB     model
+largest step error, beam A                            1.19 deg     0.95 deg     model
 filter quadrature error, worse beam                   1.05 deg     0.72 deg     model
-fit residual, largest over the largest output         0.21 %       0.24 %       fit
+fit residual, largest over the largest output         0.20 %       0.23 %       fit
 ====================================================  ===========  ===========  =========
 
-The model bench ran at all 27 corners of process, supply and temperature in `make corners` (results/corners.txt). The difference of the rms phase errors stayed at most 0.088 deg (ff, -40 C), against 1.5 deg. The planted filter fault F1 moves the model as it moves the transistors: with the patch, the model's quadrature error at 28 GHz was 13.8 deg and its rms phase error 7.99 deg against the transistors' 8.05 deg (model bench at tt on a patched copy, 2026-12-20).
+In the sign-off run the per-state rows reached 0.40 deg and 0.061 dB at slow_cold. The model bench ran at all 27 corners of process, supply and temperature in `make corners` (results/corners.txt), on the model and design before the load factor's square term and the bias block's rework. The difference of the rms phase errors stayed at most 0.088 deg (ff, -40 C) there, against 1.5 deg. The planted filter fault F1 moves the model as it moves the transistors: with the patch, the model's quadrature error at 28 GHz was 13.8 deg and its rms phase error 7.99 deg against the transistors' 8.05 deg (model bench at tt on a patched copy, 2026-12-20).
 
 5.2 Cross-state map
 -------------------
 
-For every pair of states, the map holds beam A's phase error against its own sweep's staircase and its gain against its own sweep's mean, with beam B at the other state. Beam B's code moves beam A's gain through the shared filter load only. At tt the model gives a worst phase error of 0.89 deg and a worst gain error of 1.31 dB at 28 GHz (0.85 deg and 1.34 dB at 39 GHz), and beam A moves by at most 0.30 deg and 0.043 dB as beam B steps through its 32 states (0.42 deg and 0.062 dB at 39 GHz). The transistors' cross bench gives 0.43 deg and 0.061 dB at 28 GHz at tt, so the model's load term carries about 70 % of the cross-beam phase.
+For every pair of states, the map holds beam A's phase error against its own sweep's staircase and its gain against its own sweep's mean, with beam B at the other state. Beam B's code moves beam A's gain through the shared filter load only. At tt the model gives a worst phase error of 1.20 deg and a worst gain error of 1.35 dB at 28 GHz (1.04 deg and 1.34 dB at 39 GHz), and beam A moves by at most 0.69 deg and 0.098 dB as beam B steps through its 32 states (0.64 deg and 0.103 dB at 39 GHz). The transistors' cross bench gives 0.43 deg and 0.061 dB at 28 GHz at tt, so the model overstates the cross-beam phase by about 60 %. The square term of the load factor, which the per-state rows needed, is fitted from points where both beams move together, and it takes part of the other beam's effect.
 
 .. figure:: plots/cross_map.png
    :width: 100%
 
-   Figure 4. Beam A's phase and gain error for every pair of states at 28 and 39 GHz, from the model at tt.
+   Figure 4. Beam A's phase and gain error for every pair of states at 28 and 39 GHz, from the model at tt, drawn by make plots before the load factor's square term.
 
 5.3 Array
 ---------
@@ -224,18 +271,18 @@ Four channels drive a half-wavelength array, with beam A steered to -30 deg and 
 ============================================  ===========  ===========
 Figure                                        28 GHz       39 GHz
 ============================================  ===========  ===========
-pointing error, beam A and beam B             -0.04 deg    +0.01 deg
-peak, beam A (voltage gain of the sum)        14.67 dB     10.88 dB
-level of beam A at +30 deg, below its peak    -25.0 dB     -25.4 dB
-level of beam B at -30 deg, below its peak    -25.0 dB     -25.5 dB
+pointing error, beam A and beam B             -0.03 deg    +0.01 deg
+peak, beam A (voltage gain of the sum)        14.77 dB     10.98 dB
+level of beam A at +30 deg, below its peak    -25.1 dB     -25.6 dB
+level of beam B at -30 deg, below its peak    -25.1 dB     -25.6 dB
 ============================================  ===========  ===========
 
-The pointing error is within the 0.01 deg step of the scan. The level that each beam leaves in the other's direction comes from the states' phase and gain errors, which fill the null to about -25 dB at every corner of the grid (-23.9 dB at ss, 3.135 V, -40 C).
+The pointing error is within the 0.01 deg step of the scan (beam B at 39 GHz: +0.02 deg). The level that each beam leaves in the other's direction comes from the states' phase and gain errors, which fill the null to about -25 dB at every corner of the grid of make corners (-23.9 dB at ss, 3.135 V, -40 C).
 
 .. figure:: plots/array.png
    :width: 100%
 
-   Figure 5. Array patterns of both beams at 28 and 39 GHz, each against its own peak, from the model at tt.
+   Figure 5. Array patterns of both beams at 28 and 39 GHz, each against its own peak, from the model at tt, drawn by make plots before the load factor's square term.
 
 6. Drawn core
 =============
@@ -266,7 +313,7 @@ The planted layout fault F3, which routes the QP tap the long way round and adds
 7. Long records
 ===============
 
-Records that take too long for CI are made outside it by make targets and kept under results/, each with its failures. The following table lists them with the run that made each.
+Records that take too long for CI are made outside it by make targets and kept under results/, each with its failures. The following table lists them with the run that made each. results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's start-up rework; results/model.txt and results/crossed.txt on the rebuilt one.
 
 ===================  ============  ===========================================================================================
 Record               Target        Content and run
@@ -300,7 +347,7 @@ The stretch row ip1db_28 (at least -15 dBm at 28 GHz) is missed at every state. 
 7.3 Crossed corners
 -------------------
 
-The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. make crossed runs the quadrature, headroom, loop, power and phase-sweep benches there once, without mismatch, and every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.48 V (fast_wcs_cold), vcb_min at least -0.29 V (slow_bcs_cold), loop_margin at least 59.3 degrees (fast_hot_low) and steps_typ_phase at most 1.98 degrees. Two rows miss there as they do at the slow and hot locked corners: settles at all six (1.33 to 3.11 mV) and the 39 GHz mean gain at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB). The supply power reaches 156.7 mW at fast_wcs_hot, which the power limit does not judge because it is set at tt only.
+The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. make crossed runs the quadrature, headroom, loop, power and phase-sweep benches there once, without mismatch, and every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.38 V (fast_wcs_cold), vcb_min at least -0.27 V (slow_bcs_hot), loop_margin at least 58.1 degrees (slow_bcs_cold), settles at most 0.31 mV (slow_bcs_hot) and steps_typ_phase at most 1.97 degrees. Two rows miss there as they do at the locked corners: startup_vce at five of the six (1.52 V at fast_hot_low to 2.70 V at fast_wcs_cold, met at slow_bcs_hot), and the 39 GHz mean gain at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB). The supply power reaches 157.4 mW at fast_wcs_hot, which the power limit does not judge because it is set at tt only.
 
 8. Open items
 =============
@@ -310,30 +357,32 @@ Every item below is still open and stands in signoff/pending. The figures come f
 ==========================  ==================================================================================================
 Item                        Status and reason
 ==========================  ==================================================================================================
-gain_mean_39                Missed. The mean gain at 39 GHz is -5.13 dB at slow_hot against -3 dB (-2.64 dB at slow_cold).
-                            The filter loses 7.8 dB at 39 GHz at tt. Three attempts gave -4.70, -5.36 and -4.15 dB at
-                            slow_hot (note "Mean gain and noise figure at 39 GHz, slow_hot").
-nf_39                       Missed. The noise figure at 39 GHz is 18.3 dB at slow_hot and 15.03 dB at slow_cold against
-                            15 dB (13.4 dB at tt). It follows the 39 GHz gain, and the same three attempts gave 17.5, 18.5
-                            and 17.6 dB at slow_hot.
-settles                     Missed. VREF_D and the control lines are still rising at 95 ns, which leaves 9.9 mV at
-                            slow_hot, 4.8 mV at slow_cold and 2.0 mV at fast_hot against 1 mV (0.65 mV at tt). The
-                            2.7 pF Miller capacitor that the loop margin needs slows them. A 300 uA error-amplifier tail
-                            gave 2.9 mV but left 44.7 degrees of loop margin at fast_cold and was undone (note "Settling
-                            after power-up", three attempts).
-quad_28                     Missed. The worst of 30 mismatch samples is 7.30 degrees at slow_cold against 4 degrees, all
-                            samples converged. The input pairs' area draws give 1.8 degrees rms at the filter taps.
-                            Retuned poles, heavier ballasts and lower filter impedances reached 3.3 degrees at best, at a
-                            cost of 2 to 6.5 dB of gain (note "Quadrature spread at the filter taps").
-quad_39                     Missed. The worst sample is 6.25 degrees at slow_cold, for the same cause as quad_28.
-ip1db_28 (stretch)          Missed, gates nothing. -17.5 dBm at state 0 at tt against -15 dBm, and -16.7 to -17.6 dBm over
-                            all 32 states of both beams (make p1db).
-cpu_budget                  Missed. The sign-off took 10 503 s of user CPU time (175 minutes) on 8 cores against 150
-                            minutes, the model bench included, because every operating point needs 350 to 530
-                            gmin-stepping iterations of the kit's npn13G2 card. Five attempts are recorded (note "Sign-off
+gain_mean_39                Missed. The mean gain at 39 GHz is -5.05 dB at slow_hot against -3 dB (-2.77 dB at slow_cold). The
+                            filter loses 7.8 dB at 39 GHz at tt. Three attempts gave -4.70, -5.36 and -4.15 dB at slow_hot
+                            (note "Mean gain and noise figure at 39 GHz, slow_hot").
+nf_39                       Missed. The noise figure at 39 GHz is 18.1 dB at slow_hot and 15.24 dB at slow_cold against 15 dB
+                            (13.3 dB at tt). It follows the 39 GHz gain, and the same three attempts gave 17.5, 18.5 and 17.6
+                            dB at slow_hot.
+startup_vce                 Missed at four corners, met at slow_hot (1.48 V). The largest Vce of a conducting npn13G2 over the
+                            power-up is 2.70 V at fast_cold, in the buffer pair. While the buffer's tail current is small its
+                            loads drop nothing, so the cascode and the pair share VCC, and at -40 C a device counts as
+                            conducting from a nanoampere. The bias block stays within 1.5 V at every corner. Three attempts
+                            reached 2.88, 2.60 and 2.70 V at fast_cold (note "Start-up order of the bias block").
+quad_28                     Missed. The worst of 30 mismatch samples is 7.34 degrees at slow_cold against 4 degrees, all
+                            samples converged. The input pairs' area draws give 1.8 degrees rms at the filter taps. Retuned
+                            poles, heavier ballasts and lower filter impedances reached 3.3 degrees at best, at a cost of 2 to
+                            6.5 dB of gain (note "Quadrature spread at the filter taps").
+quad_39                     Missed. The worst sample is 6.23 degrees at slow_cold, for the same cause as quad_28.
+ip1db_28 (stretch)          Missed, gates nothing. -17.5 dBm at state 0 at tt against -15 dBm, and -16.7 to -17.6 dBm over all
+                            32 states of both beams (make p1db, on the design before the bias block's rework).
+cpu_budget                  Missed. The sign-off took 17 132 s of user and 73 s of system CPU time (287 minutes) on 8 cores
+                            against 150 minutes, timed alone on the machine. An operating point of the channel needs 560 to
+                            1160 gmin-stepping iterations of the kit's npn13G2 card with the rebuilt bias block, against 440
+                            to 610 before, and the sweep bench takes 7 100 s of it. Six attempts are recorded (note "Sign-off
                             CPU time").
-crossed_settles             Missed at all six crossed corners, 1.33 to 3.11 mV, for the same cause as settles.
-crossed_gain_39             Missed at slow_bcs_hot (-5.47 dB) and slow_bcs_cold (-3.09 dB), for the same cause as
+crossed_startup_vce         Missed at five of the six crossed corners (1.52 to 2.70 V), met at slow_bcs_hot, for the same
+                            cause as startup_vce.
+crossed_gain_39             Missed at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB), for the same cause as
                             gain_mean_39.
 corners_quad_28             Missed. make corners puts 6 of 30 mismatch samples at tt over 4 deg at 28 GHz (worst 6.25 deg),
                             for the same cause as quad_28.

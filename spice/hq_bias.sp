@@ -118,9 +118,9 @@ Xncb    VB_CB  ntail GND GND sg13_hv_nmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=8
 * VB_IN, replica of one input-pair device
 * ---------------------------------------------------------------------------
 
-* The replica runs at a quarter of a pair device's 0.75 mA. Its emitter
-* resistor adds back the Vt ln(4) that the lower density takes off Vbe, so
-* VB_INR lands where a pair device's emitter sits 0.26 V up.
+* The replica runs at 200 uA, about a quarter of a pair device's 0.75 mA.
+* Its emitter resistor adds back the Vt ln(4) that the lower density takes
+* off Vbe, so VB_INR lands where a pair device's emitter sits 0.26 V up.
 Xnrep   REP_C REP_C crep GND sg13_hv_nmos w=50u l=0.5u ng=5 as=17p ad=17p ps=103.4u pd=103.4u
 Xqrep   crep VB_INR erep GND npn13G2 Nx=1
 * 1.47 k: 0.29 V at 200 uA
@@ -263,7 +263,7 @@ Xptim   timer pref VCC VCC sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 Xctim   timer GND cap_cmim w=10u l=10u
 
 * While HOLD is up the error amplifier's tail gets 100 uA more, so it slews
-* the pass gate twice as fast.
+* the pass gate half as fast again.
 Xmbst   etail hold bsrc GND sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 Xnbst   bsrc  nbias GND GND sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 

@@ -19,49 +19,54 @@ The signal path and the control path are shown below.
 
 ## 2. Results
 
-The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-20, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the two model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending.
+The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-20, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending. The run ended SIGNOFF OPEN: every failing item is pending, and the planted faults were caught.
 
 | Figure | Limit | Worst value | Corner | Status |
 |---|---|---|---|---|
-| steps_typ, worst step error | at most 11.25 deg | 1.21 deg | tt | met |
-| steps, worst step error | at most 11.25 deg | 2.00 deg | slow_cold | met |
-| rms phase error, 28 / 39 GHz | at most 7 deg | 1.13 / 1.03 deg | fast_hot | met |
+| steps_typ, worst step error | at most 11.25 deg | 1.24 deg | tt | met |
+| steps, worst step error | at most 11.25 deg | 2.01 deg | slow_cold | met |
+| rms phase error, 28 / 39 GHz | at most 7 deg | 1.17 / 1.10 deg | fast_hot | met |
 | rms gain error, 28 / 39 GHz | at most 1.5 dB | 0.78 / 0.80 dB | slow_cold | met |
-| mean gain, 28 GHz | at least -3 dB | -0.32 dB (tt +3.01 dB) | slow_hot | met |
-| mean gain, 39 GHz | at least -3 dB | -5.13 dB (tt -0.72 dB, slow_cold -2.64 dB) | slow_hot | pending |
-| cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.57 / 0.47 deg | slow_cold | met |
+| mean gain, 28 GHz | at least -3 dB | -0.28 dB (tt +3.12 dB) | slow_hot | met |
+| mean gain, 39 GHz | at least -3 dB | -5.05 dB (tt -0.60 dB, slow_cold -2.77 dB) | slow_hot | pending |
+| cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.58 / 0.47 deg | slow_cold | met |
 | cross-beam gain, 28 / 39 GHz | at most 0.25 dB | 0.074 / 0.054 dB | slow_cold | met |
-| noise figure, 28 GHz | at most 15 dB | 14.1 dB (tt 10.6 dB) | slow_hot | met |
-| noise figure, 39 GHz | at most 15 dB | 18.3 dB (tt 13.4 dB, slow_cold 15.03 dB) | slow_hot | pending |
-| quadrature error under mismatch, 30 samples a corner, 28 / 39 GHz | at most 4 deg | 7.30 / 6.25 deg | slow_cold | pending |
-| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.85 / 2.02 deg | slow_cold, fast_cold | met |
-| supply power | at most 130 mW at tt | 122.7 mW | tt | met |
-| largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.49 V | fast_cold | met |
+| noise figure, 28 GHz | at most 15 dB | 13.96 dB (tt 10.52 dB) | slow_hot | met |
+| noise figure, 39 GHz | at most 15 dB | 18.07 dB (tt 13.26 dB, slow_cold 15.24 dB) | slow_hot | pending |
+| quadrature error under mismatch, 30 samples a corner, 28 / 39 GHz | at most 4 deg | 7.34 / 6.23 deg | slow_cold | pending |
+| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.86 / 2.02 deg | slow_cold, fast_cold | met |
+| supply power | at most 130 mW at tt | 123.3 mW | tt | met |
+| largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.47 V | fast_cold | met |
 | smallest npn13G2 Vcb, -15 dBm in (own row) | at least -0.3 V | -0.27 V | slow_hot | met |
-| settled peak-to-peak | at most 1 mV | 9.9 mV (tt 0.65 mV) | slow_hot | pending |
-| bias loop phase margin | at least 45 deg | 87.9 deg | fast_hot | met |
-| every feedback loop's phase margin | at least 45 deg | 59.1 deg | fast_hot | met |
-| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 6.36 / 6.22 deg | tt | met |
-| steps_typ on the sweep without noise (own row, the DAC fault's target) | at most 11.25 deg | 1.21 deg | tt | met |
-| rms phase error, 28 / 39 GHz (stretch) | at most 4 deg | 1.13 / 1.03 deg | fast_hot | met |
+| settled peak-to-peak | at most 1 mV | 0.54 mV (tt 0.05 mV) | slow_hot | met |
+| largest Vce of a conducting npn13G2 over the power-up (own row) | at most 1.5 V | 2.70 V (tt 2.56 V, slow_hot 1.48 V) | fast_cold | pending |
+| start-up holds released by 95 ns (own row) | at most 0.1 V | 0.013 V | slow_hot | met |
+| bias loop phase margin | at least 45 deg | 90.7 deg | slow_hot | met |
+| every feedback loop's phase margin | at least 45 deg | 56.7 deg | fast_cold | met |
+| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 6.35 / 6.22 deg | tt | met |
+| steps_typ on the sweep without noise (own row, the DAC fault's target) | at most 11.25 deg | 1.24 deg | tt | met |
+| rms phase error, 28 / 39 GHz (stretch) | at most 4 deg | 1.17 / 1.10 deg | fast_hot | met |
 | input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.5 dBm | tt | printed, missed |
-| model agreement, \|model - transistors\| of the rms phase error at 28 GHz | at most 1.5 deg | 0.088 deg (model 0.39, transistors 0.46 deg at tt) | fast_cold | met |
+| model agreement, \|model - transistors\| of the rms phase error at 28 GHz | at most 1.5 deg | 0.070 deg | fast_cold | met |
 | the model's quadrature error at 28 GHz (own row, the second F1 entry's target) | at most 4 deg | 1.05 deg | tt | met |
+| the model against the transistors state by state, phase / gain (own rows) | at most 0.5 deg / 0.25 dB | 0.40 deg / 0.061 dB | slow_cold | met |
 
-The planted faults F1 (the filter's Q capacitors, rebuilt into the drawn core) and F2 (a DAC sign) were caught in the same run, F1 twice: by the transistors' quad_28_nominal and by the model's own quadrature row (13.8 deg with the patch, from the model bench at tt on a patched copy). That run ended SIGNOFF FAIL for one reason only: signoff/pending still listed model_agreement, which the run met at every corner. The row has been taken off the list, and every other failing item is on it.
+The planted faults F1 (the filter's Q capacitors, rebuilt into the drawn core) and F2 (a DAC sign) were caught in the same run, F1 twice: by the transistors' quad_28_nominal (11.7 to 14.2 deg over the corners) and by the model's own quadrature row (13.8 deg with the patch).
 
 The drawn core has its own sign-off, `signoff run signoff/hq_core.toml`, which ended SIGNOFF PASS in a run on the same day: DRC with zero errors, LVS matched, capacitance-only extraction (wire resistance is not extracted), core_quad 1.83 deg at slow_cold against 4 deg on the extraction, and the planted fault F3 (the Q tap routed the long way round) caught. doc/core.md describes the layout.
 
-| Run | Wall time, 8 cores | CPU time (user) |
+The following table gives the time of both runs, each timed with `/usr/bin/time` alone on an 8-core machine on 2026-12-20.
+
+| Run | Wall time, 8 cores | CPU time (user + system) |
 |---|---|---|
-| `signoff run signoff/halquad.toml` | 1644 s | 10 503 s (175 min) |
-| `signoff run signoff/hq_core.toml` | 38 s | 131 s |
+| `signoff run signoff/halquad.toml` | 2563 s | 17 205 s (287 min) |
+| `signoff run signoff/hq_core.toml` | 35 s | 125 s |
 
-`.ci/run` on a clean clone with an empty HOME, of commit 7239961, took 1744 s on 8 cores: pytest 256 passed, `signoff run signoff/halquad.toml` ended SIGNOFF OPEN in 1621 s (spec 24 of 29 items, every failing item pending; faults 3 of 3 caught) and `signoff run signoff/hq_core.toml` SIGNOFF PASS in 32 s. The same run of 5b25584 (documents changed only) failed one fault entry, because the two F1 entries built the layout at the same time and the kit's PCell library shares one temporary file (doc/notes/pycell-temp-file.md); `make core-gds` now gives each build its own temporary folder. The full `.ci/run` was not repeated after that fix, because the session had less time left than twice its wall time; the checks run on a clean clone of the fix are listed in the closing note of this work.
+The CPU time is over the 150 minutes that a 2-core CI machine allows for. It is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md: an operating point of the channel needs 560 to 1160 gmin-stepping iterations with the rebuilt bias block, against 440 to 610 before, and the sweep bench's three operating points a state take 7 100 s of it.
 
-The CPU time is over the 150 minutes that a 2-core CI machine allows for; it is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md.
+The bias block brings its levels up in order (doc/notes/startup-order.md): every bias-block device and every combiner stays within 1.5 V over the whole power-up, and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt). The buffer's pair and cascode, and at the cold corners the quads, still pass through small currents across more than 1.5 V while the stack starts; the own row startup_vce is pending with three attempts. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
 
-The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.09 deg of the transistors' at the five locked corners and at all 27 corners of `make corners`. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.04 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). doc/datasheet.rst gives every figure with its corner and source.
+The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.07 deg of the transistors' at the five locked corners, and its states within 0.40 deg and 0.061 dB of the transistors' one by one. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.03 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's rework. doc/datasheet.rst gives every figure with its corner and source.
 
 ## 3. Use
 

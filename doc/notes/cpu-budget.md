@@ -17,11 +17,14 @@ The power bench ran its 100 ns power-up transient with the default largest step,
 | 3 | Power bench: largest step 50 ps, a two-hundredth of the fastest bias loop's period | 359 s to 90 s at tt; power 122.7265 mW both ways, settles 0.6493 to 0.6475 mV. slow_hot: settles 9.910 mV against 9.933 mV. | yes |
 | 4 | p1db bench: transient step 1/32 instead of 1/64 of a period | 35 s a level against about 54 s for the first 13 levels, then no progress for 17 minutes at the -16 dBm level; stopped | no |
 | 5 | p1db bench on the deck of make p1db: 13 levels held 5 to 8 periods instead of 18 held 21, step still 1/64 of a period (doc/notes/p1db-all-states.md) | 172 s against 1044 s at tt; ip1db_28 -17.51 against -17.52 dBm | yes |
+| 6 | gmin stepping with gminfactor = 5 instead of the default | One operating point a corner: 528 to 920 iterations against 557 to 1157 with the rebuilt bias block; the sweep bench at slow_hot wrote 77 rows against 79 for the default in the same time, so the gain of single points did not carry over a sweep | no |
 
-Runs: one-op decks cut from `signoff sim signoff/halquad.toml quad` at each corner, with codes altered before the op; `signoff sim signoff/halquad.toml cross --corner tt`, `sweep --corner slow_hot`, `power --corner tt` and `--corner slow_hot`, `quad --samples 30` at fast_hot and slow_hot, each on one core with other runs beside it. The p1db run of attempt 4 was `signoff sim signoff/halquad.toml p1db --corner tt` with the changed step.
+Runs: one-op decks cut from `signoff sim signoff/halquad.toml quad` at each corner, with codes altered before the op; `signoff sim signoff/halquad.toml cross --corner tt`, `sweep --corner slow_hot`, `power --corner tt` and `--corner slow_hot`, `quad --samples 30` at fast_hot and slow_hot, each on one core with other runs beside it. The p1db run of attempt 4 was `signoff sim signoff/halquad.toml p1db --corner tt` with the changed step. Attempt 6 used one-op decks cut from the power bench at each corner, and two runs of `signoff sim ... sweep --corner slow_hot` side by side, one with a copy of the configuration that set gminfactor = 5; both were stopped after about 15 minutes.
 
 ## Where it stands
 
-`signoff run signoff/halquad.toml` with attempts 2, 3 and 5 and with the model bench (38 operating points, an Icarus run and a Verilator build at each corner, and the second F1 entry at tt), on 8 cores on 2026-12-20: 1644 s of wall time and 10 503 s of user CPU time (175 minutes), against 179 minutes without the model bench and with the longer p1db bench. The model bench takes 150 to 250 s of CPU time a corner. One Newton iteration costs 5 to 10 ms; the KLU solver gave no gain, so the time is in evaluating the devices rather than in the matrix, and 443 of them are MOS devices (the DACs' switches and logic). One operating point still takes 350 to 530 iterations.
+`signoff run signoff/halquad.toml` with attempts 2, 3 and 5, the model bench and the rebuilt bias block, timed with `/usr/bin/time` alone on an 8-core machine on 2026-12-20: 2563 s of wall time, 17 132 s of user and 73 s of system CPU time (287 minutes). The benches' run folders give the split of the wall time of their runs, which ran one ngspice each: sweep 7 158 s, cross 4 087 s, sweep_phase 1 531 s, quad 1 390 s (155 runs), model 1 259 s, headroom 442 s, power 438 s, bias 299 s, p1db 157 s, and the three fault entries 286 s of wall time in all.
 
-cpu_budget stays in signoff/pending. What is left: fewer operating points (the sweep solves the same point three times a state, once for ac and once for each beam's noise), which ngspice's analyses do not share: its `noopac` option skips the operating point only for a linear circuit.
+Single operating points on the same machine, one thread, no other load, at the five corners: the rebuilt bias block needs 557 to 1157 Newton iterations (1157 at slow_hot) against 442 to 609 for the bias block before its rebuild, with the same channel otherwise. The count does not follow the circuit in any simple way: taking the start-up order out again gave 2307 iterations at slow_hot, and taking the cascodes out 1443. One iteration costs 8 to 10 ms. The earlier figure of 110 minutes came from another machine; the bias block before its rebuild would take about 4.1 s an operating point here at tt against 5.0 s now.
+
+cpu_budget stays in signoff/pending. The largest costs are the sweep's three operating points a state (one for the ac and one for each beam's noise, which ngspice's analyses do not share) and the cross bench's 128.

@@ -36,6 +36,8 @@ The following table gives the largest Vce of a conducting device of each block o
 
 The bias block and the combiners now stay within 1.5 V at every corner. The row is met at slow_hot (1.48 V) and missed at the other four corners, by the buffer and, at the cold corners, by the quads.
 
+VREF_D reaches its level with a small overshoot at four corners and an undershoot at fast_hot. In the power bench of the sign-off run, after it first comes within 20 mV of its final level it rises above it by 14 to 38 mV (slow_hot to slow_cold). At fast_hot it is up at 7.6 ns, before the DAC currents: the error amplifier then turns the pass device nearly off, and when the DAC currents ramp in from 20 to 40 ns VREF_D falls 312 mV below its level before the amplifier catches it, so the comparator raises HOLD part way again from 35 to 48 ns. The quads then see up to 1.69 V. A VREF_D that waits for the DAC currents would need the pass device held off until the amplifier is biased, which was not tried.
+
 ## Why the buffer and the cold quads still miss
 
 The criterion counts a device as conducting from 0.65 V of Vbe. At 85 C that is about 20 uA in an Nx1 device, at -40 C about 1 nA. While the buffer's tail current is small its 220 ohm loads drop nothing, so the cascode and the pair share VCC less the tail node's voltage. That node is held near ground by the tail device until the tail conducts, so both buffer devices carry a small current across about 3.4 V at 3.465 V of supply, and one of them must exceed 1.5 V. At 85 C the small current needed is about 20 uA, which the tail ordering avoids at slow_hot but not at fast_hot. At -40 C any leakage or displacement current counts.
@@ -51,3 +53,16 @@ The quads at the cold corners fail in the same way during the first 5 ns: VREF_D
 | 3 | VB_CAS a fixed 0.65 V plus a tail-tracking drop, VB_BUF lifted to 0.35 V, buffer on its own follower and released first | 2.70 V at fast_cold, buffer; met at slow_hot |
 
 Closing the row needs the buffer's tail node held up, or a buffer stack that leaves a device cut off while it carries no current, which is a change of hq_buf rather than of the bias block. The row stays in signoff/pending with its best figure.
+
+## Failures met on the way
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| reference device with its base-collector junction forward biased by 0.32 V at tt | the NMOS diode in its collector, 10 um wide, dropped 1.1 V from IREF | 40 um wide, so the drop is about one Vbe |
+| Vcb of -0.33 V on the mirror output at slow_hot (headroom bench) | its cascode, 20 um wide, needed 0.93 V of Vgs | 80 um wide |
+| VB_IN rose to 0.7 V before the hold engaged, and the pairs conducted under a low VREF_D | the hold was the comparator's output, which is low while the comparator has no tail current, and VB_INR floated up through the amplifier gates before the replica ran | HOLD starts at VCC through a capacitor and falls only when a timer has run out and the comparator agrees |
+| VB_INR 0.2 V low while VB_IN was held | the hold pulled the follower's gate to ground through 20 kohm from FOL_G, which took 90 uA of the replica's current | the hold switches the follower's drain supply instead |
+| VREF_D shot to 3.27 V | a pull-down on the pass gate while VREF_D was short, released too late by the comparator | removed; the error amplifier gets 100 uA more while HOLD is up and stays in control |
+| VB_IN overshot by 0.19 V at release at slow_cold | an RC in the follower's gate let the gate charge to FOL_G while the drain was off | removed |
+| VB_BUF still moving by 3 to 12 mV at 95 to 100 ns | it hung from VB_IN through 7 kohm and was released with the modulators, so the buffer's base current drifted as its devices warmed | a follower of its own, 3.5 kohm at 100 uA, released by the timer alone |
+| IDAC still rising by 1.3 mV at 95 to 100 ns at fast_hot | 100 uA into the DAC's 6 to 8 pF of source gates, a time constant near 20 ns | 200 uA reference diodes |
