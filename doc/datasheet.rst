@@ -200,9 +200,10 @@ Vt ln(8) cell                      51            the buffer tail reference
 buffer tail reference              102           the hq_buf tail, 6 mA
 error amplifier                    195           VREF_D
 start-up order                     71            the comparator (50 uA), HOLD and HOLDB pull-ups
-VB_CAS drop                        195           the buffer cascode bases, 0.65 V plus 0.2 V tracking the tail
+VB_CAS drop                        186           the buffer cascode bases, 0.65 V plus 0.2 V tracking the tail
 VB_CB drop                         395           the combiner bases, 0.22 V at 27 C
 VCASN                              395           the DAC cascode gates, 12 pF in four DACs
+base currents                      43            cascode and combiner bases, through the VB_CAS and VB_CB resistors
 =================================  ============  ==================================================================
 
 The replica now runs at 200 uA instead of 750 uA, because its output drives only a base and two gates, and VB_CAS's drop no longer needs a branch of its own from the Vt ln(8) cell. The start-up order, the faster error amplifier and the DAC references at 200 uA, which settling needs (doc/notes/settles.md), take that back, so the block still draws about as much as before. Halving VCASN's and VB_CB's currents left both nodes moving by up to 3 mV at 95 to 100 ns and was undone. The sign-off run of section 4.1 gives 123.3 mW at tt, so 6.7 mW are left under the 130 mW limit for the quadrature path.

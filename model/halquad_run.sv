@@ -36,10 +36,11 @@ module halquad_run;
   // Levels under the floor are rounding residue, whose digits differ
   // between the two simulators, so they print as the floor.
   function automatic real level(input real re, input real im);
-    real magnitude;
+    real magnitude, db;
     magnitude = $sqrt(re * re + im * im);
     if (magnitude <= 0.0) return FLOOR_DB;
-    return 20.0 * $log10(magnitude) > FLOOR_DB ? 20.0 * $log10(magnitude) : FLOOR_DB;
+    db = 20.0 * $log10(magnitude);
+    return db > FLOOR_DB ? db : FLOOR_DB;
   endfunction
 
   // -------------------------------------------------------------------------

@@ -47,10 +47,14 @@ let buftail_ua   = 1e6*@n.xbias.xptbuf.nsg13_hv_pmos[ids]
 let amp_ua       = 1e6*(@n.xbias.xpa.nsg13_hv_pmos[ids] + @n.xbias.xpb.nsg13_hv_pmos[ids])
 let startup_ua   = 1e6*(@n.xbias.xphold.nsg13_hv_pmos[ids] + @n.xbias.xpholdb.nsg13_hv_pmos[ids] + @n.xbias.xptim.nsg13_hv_pmos[ids] + @n.xbias.xpct.nsg13_hv_pmos[ids])
 let iref_ua      = 1e6*@n.xbias.xncol.nsg13_hv_nmos[ids]
-let vbcas_ua     = 1e6*(v(vccb) - v(vb_cas))/4.5e3
+let vbcas_ua     = 1e6*(@n.xbias.xncas.nsg13_hv_nmos[ids] + @n.xbias.xcib.nsg13_hv_nmos[ids])
 let vbcb_ua      = 1e6*@n.xbias.xncb.nsg13_hv_nmos[ids]
-let listed_ua    = pass_ua + mirror_ua + helper_ua + nbias_ua + vcasn_ua + ptat_ua + tails_ua + dacs_ua + replica_ua + vbin_ua + vbbuf_ua + flat_ua + widlar_ua + buftail_ua + amp_ua + startup_ua
-print total_ua listed_ua pass_ua
+let listed_ua    = pass_ua + mirror_ua + helper_ua + nbias_ua + vcasn_ua + ptat_ua + tails_ua + dacs_ua + replica_ua + vbin_ua + vbbuf_ua + flat_ua + widlar_ua + buftail_ua + amp_ua + startup_ua + vbcas_ua + vbcb_ua
+
+* what no branch above names, mostly the cascode and combiner base currents
+* that flow through the VB_CAS and VB_CB resistors
+let unlisted_ua  = total_ua - listed_ua
+print total_ua listed_ua unlisted_ua pass_ua
 print mirror_ua helper_ua nbias_ua vcasn_ua ptat_ua tails_ua dacs_ua replica_ua
 print vbin_ua vbbuf_ua flat_ua widlar_ua buftail_ua amp_ua startup_ua vbcas_ua vbcb_ua iref_ua
 .endc
