@@ -2,9 +2,12 @@
 * ---------------------------------------------------------------------------
 * quad.sp    filter quadrature error under mismatch
 * ---------------------------------------------------------------------------
-* Both beams sit at state 0 of the 28 GHz table; the pairs' load on the
-* filter does not move with code. The A and B pairs of one phase share a
-* filter tap, so one reading of the taps covers all four pairs.
+* Each band runs its own table at the states of benches/quad_states.inc,
+* both beams at the same state, as the sweep runs them. The pairs' load on
+* the filter moves with code, so the error depends on the state; the sweep
+* reads every state and its quad_gap rows hold this list to the worst. The
+* A and B pairs of one phase share a filter tap, so one reading of the taps
+* covers all four pairs.
 
 .include $ROOT/benches/fixture.sp
 
@@ -12,23 +15,41 @@
 set noaskquit
 setplot const
 .include $ROOT/codes/table_28.inc
-set band = 28
-.include $ROOT/benches/band_table.inc
+.include $ROOT/codes/table_39.inc
+.include $ROOT/benches/quad_states.inc
 let lv_level = @vlv[dc]
 set lvl = "$&lv_level"
-set ka = 0
-set kb = 0
-.include $ROOT/benches/codes_set.inc
 
-ac lin 12 28e9 39e9
-let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
-let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
-let skew = 180/pi*(cph(vq) - cph(vi)) - 90
-let skew = skew - 360*floor((skew + 180)/360)
-let error_28_deg = abs(skew[0])
-let error_39_deg = abs(skew[11])
-let amplitude_28_db = db(vq[0]/vi[0])
-let amplitude_39_db = db(vq[11]/vi[11])
-print error_28_deg error_39_deg amplitude_28_db amplitude_39_db
+foreach band 28 39
+  .include $ROOT/benches/band_table.inc
+  let band_hz = $band*1e9
+  set freq = "$&band_hz"
+  if $band eq 28
+    set states = ( $quad_states_28 )
+  else
+    set states = ( $quad_states_39 )
+  end
+  set worst = 0
+
+  foreach state $states
+    set ka = $state
+    set kb = $state
+    .include $ROOT/benches/codes_set.inc
+    ac lin 1 $freq $freq
+    let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
+    let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
+    let skew = 180/pi*(cph(vq) - cph(vi)) - 90
+    let skew = real(skew - 360*floor((skew + 180)/360))
+    let error = abs(skew)
+    let amplitude = real(db(vq/vi))
+    echo error_{$band}_s{$state}_deg = $&error
+    echo amplitude_{$band}_s{$state}_db = $&amplitude
+    let larger = (error + $worst + abs(error - $worst))/2
+    set worst = "$&larger"
+    destroy all
+  end
+
+  echo error_{$band}_deg = $worst
+end
 .endc
 .end

@@ -6,8 +6,33 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "tools"))
 import metrics  # noqa: E402
+
+QUAD_STATES = HERE / "quad_states.inc"
+
+
+def quadrature_figures(quadrature, committed):
+    """Worst quadrature error over all states, the ends of the signed range,
+    and how far the worst lies above the quad bench's committed states."""
+    lines = []
+    for band in metrics.BANDS:
+        errors = quadrature[band]
+        worst, worst_state = metrics.worst_magnitude(errors)
+        held, held_state = metrics.worst_magnitude(errors, committed[band])
+        (high, high_state), (low, low_state) = metrics.signed_range(errors)
+        lines += [
+            (f"quad_worst_{band}_deg",   worst),
+            (f"quad_worst_{band}_state", worst_state),
+            (f"quad_gap_{band}_deg",     worst - held),
+            (f"quad_held_{band}_state",  held_state),
+            (f"quad_high_{band}_deg",    high),
+            (f"quad_high_{band}_state",  high_state),
+            (f"quad_low_{band}_deg",     low),
+            (f"quad_low_{band}_state",   low_state),
+        ]
+    return lines
 
 
 def figures(sweep, noise=True):
@@ -49,12 +74,28 @@ def figures(sweep, noise=True):
 
 
 def main(arguments):
-    # --no-noise: a sweep without .noise, as the mismatch samples run it
+    # --no-noise: a sweep without .noise, as the mismatch samples run it;
+    # --states FILE: the quad bench's committed states, for the tests
     noise = "--no-noise" not in arguments
     arguments = [argument for argument in arguments if argument != "--no-noise"]
-    return metrics.post("sweep_post", "sweep.csv",
-                        lambda path: metrics.read_sweep(path, noise),
-                        lambda sweep: figures(sweep, noise), arguments, os.environ)
+    states_path = QUAD_STATES
+    if "--states" in arguments:
+        at = arguments.index("--states")
+        if at + 1 >= len(arguments):
+            print("sweep_post: --states needs a file", file=sys.stderr)
+            return 2
+        states_path = Path(arguments[at + 1])
+        del arguments[at:at + 2]
+
+    def read(path):
+        committed = metrics.read_quad_states(states_path)
+        return metrics.read_sweep(path, noise), metrics.read_quadrature(path), committed
+
+    def reduce(data):
+        sweep, quadrature, committed = data
+        return figures(sweep, noise) + quadrature_figures(quadrature, committed)
+
+    return metrics.post("sweep_post", "sweep.csv", read, reduce, arguments, os.environ)
 
 
 if __name__ == "__main__":

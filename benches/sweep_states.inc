@@ -12,9 +12,9 @@ setplot const
 let lv_level = @vlv[dc]
 set lvl = "$&lv_level"
 if $with_noise eq 1
-  echo "beam,state,freq_ghz,gain_re,gain_im,nf_db" > sweep.csv
+  echo "beam,state,freq_ghz,gain_re,gain_im,quad_deg,nf_db" > sweep.csv
 else
-  echo "beam,state,freq_ghz,gain_re,gain_im" > sweep.csv
+  echo "beam,state,freq_ghz,gain_re,gain_im,quad_deg" > sweep.csv
 end
 
 foreach band 28 39
@@ -55,6 +55,13 @@ foreach band 28 39
     let gain_im = imag(gain)
     set gbre = "$&gain_re"
     set gbim = "$&gain_im"
+
+    * signed quadrature error at the input-pair bases, as the quad bench reads it
+    let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
+    let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
+    let skew = 180/pi*(cph(vq) - cph(vi)) - 90
+    let skew = real(skew - 360*floor((skew + 180)/360))
+    set quad = "$&skew"
     destroy all
 
     if $with_noise eq 1
@@ -68,12 +75,12 @@ foreach band 28 39
       let nf = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*100))
       set nfb = "$&nf"
       destroy all
-      echo "A,$state,$band,$gare,$gaim,$nfa" >> sweep.csv
-      echo "B,$state,$band,$gbre,$gbim,$nfb" >> sweep.csv
+      echo "A,$state,$band,$gare,$gaim,$quad,$nfa" >> sweep.csv
+      echo "B,$state,$band,$gbre,$gbim,$quad,$nfb" >> sweep.csv
 
     else
-      echo "A,$state,$band,$gare,$gaim" >> sweep.csv
-      echo "B,$state,$band,$gbre,$gbim" >> sweep.csv
+      echo "A,$state,$band,$gare,$gaim,$quad" >> sweep.csv
+      echo "B,$state,$band,$gbre,$gbim,$quad" >> sweep.csv
     end
   end
 end

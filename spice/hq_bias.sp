@@ -262,6 +262,19 @@ Xmok    hsrc  ok    GND  GND sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=
 Xptim   timer pref VCC VCC sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xctim   timer GND cap_cmim w=10u l=10u
 
+* HOLD latch. Once the timer and the comparator have pulled HOLD below the
+* inverter's threshold, the keeper holds it at ground, so the operating point
+* finds HOLD driven by a logic stage rather than by a 10 uA pull-up against
+* the comparator. HLAT starts at ground through its capacitor.
+Xplat   hlat  hold VCC VCC sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xnlat   hlat  hold GND GND sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 40 fF
+Xclat   hlat  GND cap_cmim w=5u l=5u
+* Keeper, 1 x 8 um: it holds HOLD against the pull-up's 10 uA at full supply,
+* but gives way to the pull-up, which is then switched fully on, when VCC
+* dips to 1.2 V, so a dip re-arms HOLD as it did before the latch.
+Xmlat   hold  hlat GND GND sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * While HOLD is up the error amplifier's tail gets 100 uA more, so it slews
 * the pass gate half as fast again.
 Xmbst   etail hold bsrc GND sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u

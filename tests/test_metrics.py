@@ -187,7 +187,7 @@ def test_read_cross():
 def test_regenerated_cases_match(tmp_path):
     make_cases.write(tmp_path)
     made = sorted(path.name for path in tmp_path.iterdir())
-    kept = sorted(path.name for path in CASES.glob("*.csv"))
+    kept = sorted(path.name for path in [*CASES.glob("*.csv"), *CASES.glob("quad_states_*.inc")])
     assert made == kept
     for name in made:
         assert (tmp_path / name).read_text() == (CASES / name).read_text(), name

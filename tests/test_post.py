@@ -13,12 +13,12 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(script, folder=None, argument=None):
+def run(script, folder=None, argument=None, options=()):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
-    command = [sys.executable, f"benches/{script}"] + ([str(argument)] if argument else [])
+    command = [sys.executable, f"benches/{script}", *options] + ([str(argument)] if argument else [])
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -84,7 +84,7 @@ def mirrored(name):
 
 def test_sweep_known(tmp_path):
     values = figures(run("sweep_post.py", run_folder(tmp_path, "sweep_known.csv", "sweep.csv")))
-    assert len(values) == 9 + 16
+    assert len(values) == 9 + 16 + 16
     check(values, KNOWN_BANDS)
     check(values, KNOWN_BEAMS)
 
@@ -123,6 +123,80 @@ def test_sweep_environment_first(tmp_path):
     other.mkdir()
     shutil.copy(CASES / "sweep_double.csv", other / "sweep.csv")
     check(figures(run("sweep_post.py", folder=known, argument=other)), KNOWN_BANDS)
+
+
+# ---------------------------------------------------------------------------
+# sweep_post.py, quadrature over all states
+# ---------------------------------------------------------------------------
+# At 28 GHz the negative peak (-3.0 deg at state 20) is the worst and at
+# 39 GHz the positive one (1.75 deg at state 30); sweep_mirror.csv swaps
+# the bands, so the worst is picked from both signs in both bands.
+
+def quadrature(tmp_path, case, states, options=()):
+    folder = run_folder(tmp_path, case, "sweep.csv")
+    states_option = ("--states", str(CASES / states))
+    return run("sweep_post.py", folder, options=(*options, *states_option))
+
+
+def test_quadrature_known(tmp_path):
+    values = figures(quadrature(tmp_path, "sweep_known.csv", "quad_states_ends.inc"))
+    check(values, {
+        "quad_worst_28_deg": 3.0,  "quad_worst_28_state": 20, "quad_gap_28_deg": 0.0,
+        "quad_high_28_deg":  2.5,  "quad_high_28_state":   9,
+        "quad_low_28_deg":  -3.0,  "quad_low_28_state":   20, "quad_held_28_state": 20,
+        "quad_worst_39_deg": 1.75, "quad_worst_39_state": 30, "quad_gap_39_deg": 0.0,
+        "quad_high_39_deg":  1.75, "quad_high_39_state":  30,
+        "quad_low_39_deg":  -1.25, "quad_low_39_state":    3, "quad_held_39_state": 30,
+    })
+
+
+def test_quadrature_mirror(tmp_path):
+    values = figures(quadrature(tmp_path, "sweep_mirror.csv", "quad_states_ends.inc"))
+    check(values, {
+        "quad_worst_28_deg": 1.75, "quad_worst_28_state": 30, "quad_gap_28_deg": 1.55,
+        "quad_worst_39_deg": 3.0,  "quad_worst_39_state": 20, "quad_gap_39_deg": 2.5,
+    })
+
+
+def test_quadrature_gap(tmp_path):
+    values = figures(quadrature(tmp_path, "sweep_known.csv", "quad_states_one.inc"))
+    check(values, {"quad_gap_28_deg": 0.5, "quad_held_28_state": 9,
+                   "quad_gap_39_deg": 0.5, "quad_held_39_state": 3})
+
+
+def test_quadrature_without_noise(tmp_path):
+    values = figures(quadrature(tmp_path, "sweep_known.csv", "quad_states_ends.inc", ("--no-noise",)))
+    check(values, {"quad_worst_28_deg": 3.0, "quad_worst_39_deg": 1.75})
+    assert "nf_28_db" not in values
+
+
+@pytest.mark.parametrize("case", ["sweep_split.csv", "sweep_noquad.csv"])
+def test_quadrature_garbled_run(tmp_path, case):
+    result = quadrature(tmp_path, case, "quad_states_ends.inc")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "sweep.csv" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("states", ["quad_states_word.inc", "quad_states_range.inc",
+                                    "quad_states_missing.inc", "quad_states_twice.inc",
+                                    "quad_states_absent.inc"])
+def test_quadrature_garbled_states(tmp_path, states):
+    result = quadrature(tmp_path, "sweep_known.csv", states)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert states in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+def test_quadrature_committed_states():
+    """The committed list names both bands with states in range."""
+    sys.path.insert(0, str(ROOT / "tools"))
+    import metrics
+    states = metrics.read_quad_states(ROOT / "benches" / "quad_states.inc")
+    assert sorted(states) == [28, 39]
+    assert all(states[band] for band in states)
 
 
 # ---------------------------------------------------------------------------

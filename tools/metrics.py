@@ -289,6 +289,81 @@ def read_sweep(path, noise=True):
             for beam in BEAMS for band in BANDS}
 
 
+def read_quadrature(path):
+    """Signed quadrature error at the input-pair bases: {band: [32 errors in degrees]}.
+
+    Both beams' lines of a state come from one ac run, so they must agree.
+    """
+    columns = ("beam", "state", "freq_ghz", "quad_deg")
+    table = {}
+    for number, row in rows(path, columns):
+        beam = _label(path, number, row, "beam", BEAMS)
+        state = _integer(path, number, row, "state", range(STATES))
+        band = _band(path, number, row)
+        _store(path, number, table, (beam, state, band), _number(path, number, row, "quad_deg"))
+
+    keys = [(beam, state, band) for beam in BEAMS for band in BANDS for state in range(STATES)]
+    _require(path, table, keys, ("beam", "state", "freq_ghz"))
+    for band in BANDS:
+        for state in range(STATES):
+            (line_a, error_a), (line_b, error_b) = (table[(beam, state, band)] for beam in BEAMS)
+            if abs(error_a - error_b) > 1e-9 * max(1.0, abs(error_a)):
+                raise DataError(path, f"quad_deg differs from line {line_a} of the same state", line_b)
+    return {band: [table[(BEAMS[0], state, band)][1] for state in range(STATES)] for band in BANDS}
+
+
+def read_quad_states(path):
+    """Committed states of the quad bench: {band: [states]}, from lines such as
+    'set quad_states_28 = ( 15 8 )'."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DataError(path, f"cannot read ({error.strerror})") from None
+
+    states = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if (len(words) < 6 or words[0] != "set" or not words[1].startswith("quad_states_")
+                or words[2:4] != ["=", "("] or words[-1] != ")"):
+            raise DataError(path, f"not a state list: '{line.strip()}'", number)
+        band_text = words[1][len("quad_states_"):]
+        if band_text not in [str(band) for band in BANDS]:
+            raise DataError(path, f"unknown band '{band_text}'", number)
+        band = int(band_text)
+        if band in states:
+            raise DataError(path, f"second list for band {band}", number)
+        values = []
+        for word in words[4:-1]:
+            if not word.isdigit() or int(word) >= STATES:
+                raise DataError(path, f"state '{word}' is out of range", number)
+            if int(word) in values:
+                raise DataError(path, f"state {word} twice", number)
+            values.append(int(word))
+        states[band] = values
+
+    for band in BANDS:
+        if band not in states:
+            raise DataError(path, f"no state list for band {band}")
+    return states
+
+
+def signed_range(errors):
+    """((largest error, its state), (smallest error, its state))."""
+    high = max(range(len(errors)), key=lambda state: errors[state])
+    low = min(range(len(errors)), key=lambda state: errors[state])
+    return (errors[high], high), (errors[low], low)
+
+
+def worst_magnitude(errors, states=None):
+    """(largest |error|, its state) over the states given, or over all."""
+    states = range(len(errors)) if states is None else states
+    state = max(states, key=lambda state: abs(errors[state]))
+    return abs(errors[state]), state
+
+
 def read_cross(path):
     """Beam A gain with A held: {(hold, band): [32 gains by beam B state]}."""
     columns = ("a_state", "b_state", "freq_ghz", "gain_re", "gain_im")
@@ -318,6 +393,8 @@ def run_file(name, arguments, environment):
 
 
 def figure_line(name, value):
+    if isinstance(value, int):
+        return f"{name} = {value}"
     return f"{name} = {value:.4f}"
 
 

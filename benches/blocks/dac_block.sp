@@ -113,14 +113,12 @@ set noaskquit
 
 * Every lv NMOS has its bulk on GND and every lv PMOS its bulk on VDD_LV, so
 * the spread of these nodes and GND bounds the voltage on any lv device.
-set lvnodes = ( vdd_lv idac d4 d3 d2 d1 d0 xdac.sign_bar xdac.ref_src xdac.ref_casc )
+set lvnodes = ( vdd_lv idac d4 d3 d2 d1 d0 xdac.sign_bar xdac.sign xdac.ref_src xdac.ref_casc )
 set lvnodes = ( $lvnodes xdac.src_fix_p xdac.src_fix_n xdac.casc_fix_p xdac.casc_fix_n )
+set lvnodes = ( $lvnodes xdac.src_a xdac.mid_a xdac.casc_a_p xdac.casc_a_n )
 foreach bit 0 1 2 3
-  foreach copy a b
-    set lvnodes = ( $lvnodes xdac.src_{$copy}{$bit} xdac.stack_{$copy}{$bit} )
-    set lvnodes = ( $lvnodes xdac.sel_{$copy}{$bit}_p xdac.sel_{$copy}{$bit}_n )
-    set lvnodes = ( $lvnodes xdac.casc_{$copy}{$bit}_p xdac.casc_{$copy}{$bit}_n )
-  end
+  set lvnodes = ( $lvnodes xdac.src_b{$bit} xdac.on_{$bit} xdac.off_{$bit} xdac.clear_{$bit} )
+  set lvnodes = ( $lvnodes xdac.casc_b{$bit}_p xdac.casc_b{$bit}_n )
 end
 
 let ideal_all   = vector(32)*0
@@ -152,13 +150,11 @@ foreach sign 0 1
 
           * operating point
           op
-          let i_p = @n.xdac.xcas_fix_p.nsg13_hv_nmos[ids]
-          let i_n = @n.xdac.xcas_fix_n.nsg13_hv_nmos[ids]
+          let i_p = @n.xdac.xcas_fix_p.nsg13_hv_nmos[ids] + @n.xdac.xcas_a_p.nsg13_hv_nmos[ids]
+          let i_n = @n.xdac.xcas_fix_n.nsg13_hv_nmos[ids] + @n.xdac.xcas_a_n.nsg13_hv_nmos[ids]
           foreach bit 0 1 2 3
-            foreach copy a b
-              let i_p = i_p + @n.xdac.xcas_{$copy}{$bit}_p.nsg13_hv_nmos[ids]
-              let i_n = i_n + @n.xdac.xcas_{$copy}{$bit}_n.nsg13_hv_nmos[ids]
-            end
+            let i_p = i_p + @n.xdac.xcas_b{$bit}_p.nsg13_hv_nmos[ids]
+            let i_n = i_n + @n.xdac.xcas_b{$bit}_n.nsg13_hv_nmos[ids]
           end
           let total = i_p + i_n
           let dac_weight = (i_p - i_n)/total

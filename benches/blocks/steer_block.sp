@@ -14,6 +14,8 @@ vcc     vcc     0   3.3
 vdd     vdd_lv  0   1.2
 vref    vref_d  0   3.1
 vcasn   vcasn   0   1.1
+* VB_CB 0.22 V below VCC, as hq_bias sets it at 27 C
+vcb     vb_cb   0   3.08
 iref    0       idac    100u
 itail   0       itail   100u
 
@@ -51,7 +53,7 @@ vie     i_e     0   0.25
 vqe     q_e     0   0.25
 bqctl   q_vctl  0   v = 0.5*(v(vctl_p) + v(vctl_n))
 
-xvm i_cp i_cn i_e vctl_p vctl_n q_cp q_cn q_e q_vctl q_vctl out_p out_n itail vcc 0 hq_vm
+xvm i_cp i_cn i_e vctl_p vctl_n q_cp q_cn q_e q_vctl q_vctl out_p out_n itail vb_cb vcc 0 hq_vm
 
 vout_p  out_p   0   3.2
 vout_n  out_n   0   3.2

@@ -91,13 +91,34 @@ def noise_figures(entry):
     return [peak if state == peak_state else 9.0 + 0.05 * (state % 7) for state in range(STATES)]
 
 
-def sweep(table, scale=1.0, conjugate=False):
-    lines = ["beam,state,freq_ghz,gain_re,gain_im,nf_db"]
+# Signed quadrature error of each band: a floor with one peak above it and
+# one below. At 28 GHz the negative peak is the larger, at 39 GHz the
+# positive one. Entries: (floor deg, high state, high deg, low state, low deg).
+
+QUAD = {
+    28: ( 0.5,  9,  2.5, 20, -3.0),
+    39: (-0.2, 30,  1.75, 3, -1.25),
+}
+
+
+def quad_errors(entry):
+    floor, high_state, high, low_state, low = entry
+    errors = [floor] * STATES
+    errors[high_state] = high
+    errors[low_state] = low
+    return errors
+
+
+def sweep(table, scale=1.0, conjugate=False, quad=QUAD, split=None):
+    """split: (band, state) whose beam B line gets another quad_deg"""
+    lines = ["beam,state,freq_ghz,gain_re,gain_im,quad_deg,nf_db"]
     for (beam, band), entry in table.items():
         gains = sweep_gains(entry, scale, conjugate)
+        errors = quad_errors(quad[band])
         for state, (gain, noise) in enumerate(zip(gains, noise_figures(entry))):
+            error = errors[state] + (0.1 if (beam, (band, state)) == ("B", split) else 0.0)
             lines.append(f"{beam},{state:2d},{number(band)},"
-                         f"{number(gain.real)},{number(gain.imag)},{number(noise)}")
+                         f"{number(gain.real)},{number(gain.imag)},{number(error)},{number(noise)}")
     return lines
 
 
@@ -106,6 +127,27 @@ def mirror(table):
     other_beam = {"A": "B", "B": "A"}
     other_band = {28: 39, 39: 28}
     return {(other_beam[beam], other_band[band]): entry for (beam, band), entry in table.items()}
+
+
+def mirror_quad(table):
+    return {{28: 39, 39: 28}[band]: entry for band, entry in table.items()}
+
+
+# Committed states of the quad bench, as benches/quad_states.inc writes them
+QUAD_STATES = {
+    "quad_states_ends.inc":     ("both ends of each band's signed range",
+                                 ["set quad_states_28 = ( 9 20 )", "set quad_states_39 = ( 30 3 )"]),
+    "quad_states_one.inc":      ("the smaller peak of each band alone",
+                                 ["set quad_states_28 = ( 9 )", "set quad_states_39 = ( 3 )"]),
+    "quad_states_word.inc":     ("a word for a state",
+                                 ["set quad_states_28 = ( 9 twenty )", "set quad_states_39 = ( 30 3 )"]),
+    "quad_states_range.inc":    ("state 32",
+                                 ["set quad_states_28 = ( 9 20 )", "set quad_states_39 = ( 32 3 )"]),
+    "quad_states_missing.inc":  ("no list for 39 GHz", ["set quad_states_28 = ( 9 20 )"]),
+    "quad_states_twice.inc":    ("two lists for 28 GHz",
+                                 ["set quad_states_28 = ( 9 20 )", "set quad_states_28 = ( 9 )",
+                                  "set quad_states_39 = ( 30 3 )"]),
+}
 
 
 # ---------------------------------------------------------------------------
@@ -180,7 +222,9 @@ def sets():
         "sweep_conjugate.csv":    ("sweep_known.csv conjugated, staircase backwards",
                                    sweep(SWEEP, conjugate=True)),
         "sweep_mirror.csv":       ("sweep_known.csv with beams and bands swapped",
-                                   sweep(mirror(SWEEP))),
+                                   sweep(mirror(SWEEP), quad=mirror_quad(QUAD))),
+        "sweep_split.csv":        ("sweep_known.csv with beam B's quad_deg off by 0.1 deg at state 20, 28 GHz",
+                                   sweep(SWEEP, split=(28, 20))),
         "cross_known.csv":        ("known peak-to-peak phase and gain", cross(CROSS)),
         "cross_double.csv":       ("cross_known.csv with the peak-to-peak doubled",
                                    cross(CROSS, scale=2.0)),
@@ -191,6 +235,9 @@ def sets():
     for prefix, source, unknown in sources:
         for suffix, (what, lines) in garbles(files[source][1], unknown).items():
             files[f"{prefix}_{suffix}.csv"] = (f"{source} with {what}", lines)
+    known = files["sweep_known.csv"][1]
+    files["sweep_noquad.csv"] = ("sweep_known.csv with column quad_deg renamed",
+                                 [known[0].replace("quad_deg", "quad_dg")] + known[1:])
     return files
 
 
@@ -198,6 +245,9 @@ def write(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for name, (description, lines) in sets().items():
         text = "\n".join([f"{STAMP}: {description}; do not edit"] + lines) + "\n"
+        (folder / name).write_text(text)
+    for name, (description, lines) in QUAD_STATES.items():
+        text = "\n".join([f"* {STAMP[2:]}: {description}; do not edit"] + lines) + "\n"
         (folder / name).write_text(text)
 
 
