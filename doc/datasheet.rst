@@ -85,7 +85,7 @@ Voltage gain        20 log of V(out) / V(in), differential, from the input pins 
 3.1 Codes
 ---------
 
-Each of the four cells (AI, AQ, BI, BQ) takes a 5-bit sign-magnitude code. Bit 4 is the sign and bits 3 to 0 are a binary magnitude, so a cell spans codes -15 to +15. A magnitude of 0 gives the same current split whatever the sign bit. The pins are static and are read at DC, with no clock or latch.
+Each of the four cells (AI, AQ, BI, BQ) takes a 5-bit sign-magnitude code. Bit 4 is the sign and bits 3 to 0 are a binary magnitude, so a cell spans codes -15 to +15. A magnitude of 0 splits the cell's DAC current evenly between its two control lines whatever the sign bit. The pins are static and are read at DC, with no clock or latch.
 
 The bits of one cell are assigned as follows.
 
@@ -297,7 +297,7 @@ The filter sits at the centre as two nested rings, and every side of a ring is t
 
    Figure 6. hq_core as drawn, from `make core-plot`. Markers and implants are hidden.
 
-The core has its own sign-off, `signoff run signoff/hq_core.toml`, which ended SIGNOFF PASS on 2026-12-20 with no DRC error and a matched LVS. Extraction gives capacitance only, so wire resistance is not in any extracted figure. The core bench (benches/core.sp) places the extracted core in the channel with every code at 0 and compares the phases of the I and Q collector currents of both beams. The following table gives the row core_quad from that run, `signoff run signoff/hq_core.toml` on 2026-12-20, against the limit of 4 degrees.
+The core has its own sign-off, `signoff run signoff/hq_core.toml`, which ended SIGNOFF PASS on 2026-12-21 with no DRC error and a matched LVS. Extraction gives capacitance only, so wire resistance is not in any extracted figure. The core bench (benches/core.sp) places the extracted core in the channel with every code at 0 and compares the phases of the I and Q collector currents of both beams. The following table gives the row core_quad from that run, `signoff run signoff/hq_core.toml` on 2026-12-21, against the limit of 4 degrees.
 
 =========  ==============  ==============
 Corner     28 GHz (deg)    39 GHz (deg)
@@ -314,7 +314,7 @@ The planted layout fault F3, which routes the QP tap the long way round and adds
 7. Long records
 ===============
 
-Records that take too long for CI are made outside it by make targets and kept under results/, each with its failures. The following table lists them with the run that made each. results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's start-up rework; results/model.txt and results/crossed.txt on the rebuilt one.
+Records that take too long for CI are made outside it by make targets and kept under results/, each with its failures. The following table lists them with the run that made each. results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's start-up rework, results/model.txt on the rebuilt one before the DAC rebuild, and results/crossed.txt on the design of section 4.
 
 ===================  ============  ===========================================================================================
 Record               Target        Content and run
@@ -323,7 +323,7 @@ results/typ.txt      make typ      sweep and cross benches at tt, schematic bloc
 results/model.txt    make model    the model bench at tt: fit, model figures, beam A's transistor sweep at 28 GHz, 2026-12-20
 results/corners.txt  make corners  cross bench (transistors) and model bench at 27 corners, quad bench with 30 samples at tt
 results/p1db.txt     make p1db     input P1dB of both beams over 32 states at 28 and 39 GHz, tt, transistors, 2026-12-20
-results/crossed.txt  make crossed  six crossed corners, no mismatch, schematic blocks with the extracted core, 2026-12-20
+results/crossed.txt  make crossed  six crossed corners, no mismatch, schematic blocks with the extracted core, 2026-12-21
 ===================  ============  ===========================================================================================
 
 7.1 Corner grid
@@ -348,12 +348,12 @@ The stretch row ip1db_28 (at least -15 dBm at 28 GHz) is missed at every state. 
 7.3 Crossed corners
 -------------------
 
-The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. make crossed runs the quadrature, headroom, loop, power and phase-sweep benches there once, without mismatch, and every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.38 V (fast_wcs_cold), vcb_min at least -0.27 V (slow_bcs_hot), loop_margin at least 58.1 degrees (slow_bcs_cold), settles at most 0.31 mV (slow_bcs_hot) and steps_typ_phase at most 1.97 degrees. Two rows miss there as they do at the locked corners: startup_vce at five of the six (1.52 V at fast_hot_low to 2.70 V at fast_wcs_cold, met at slow_bcs_hot), and the 39 GHz mean gain at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB). The supply power reaches 157.4 mW at fast_wcs_hot, which the power limit does not judge because it is set at tt only.
+The crossed corners put slow process at the high supply and cold, fast process at the low supply and hot, and the passives against the transistors. make crossed runs the quadrature, headroom, loop, power and phase-sweep benches there once, without mismatch, and every bench reached its operating point at all six. quad_28_nominal at the committed states stays at most 3.45 degrees (slow_cold_high), vce_max at most 1.38 V (fast_wcs_cold), vcb_min at least -0.27 V (slow_bcs_hot), loop_margin at least 58.0 degrees (slow_bcs_cold), settles at most 0.31 mV (slow_bcs_hot) and steps_typ_phase at most 1.97 degrees. Two rows miss there as they do at the locked corners: startup_vce at five of the six (1.52 V at fast_hot_low to 2.70 V at fast_wcs_cold, met at slow_bcs_hot), and the 39 GHz mean gain at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB). The supply power reaches 157.4 mW at fast_wcs_hot, which the power limit does not judge because it is set at tt only.
 
 8. Open items
 =============
 
-Every item below is still open and stands in signoff/pending. The figures come from `signoff run signoff/halquad.toml` of 2026-12-20, with schematic blocks and the extracted core, unless an item names another run. Each missed row has three or more recorded attempts in the note named.
+Every item below is still open and stands in signoff/pending. The figures come from `signoff run signoff/halquad.toml` of 2026-12-21, with schematic blocks and the extracted core, unless an item names another run. Each missed row has three or more recorded attempts in the note named.
 
 ==========================  ==================================================================================================
 Item                        Status and reason
@@ -361,26 +361,22 @@ Item                        Status and reason
 gain_mean_39                Missed. The mean gain at 39 GHz is -5.05 dB at slow_hot against -3 dB (-2.77 dB at slow_cold). The
                             filter loses 7.8 dB at 39 GHz at tt. Three attempts gave -4.70, -5.36 and -4.15 dB at slow_hot
                             (note "Mean gain and noise figure at 39 GHz, slow_hot").
-nf_39                       Missed. The noise figure at 39 GHz is 18.1 dB at slow_hot and 15.24 dB at slow_cold against 15 dB
-                            (13.3 dB at tt). It follows the 39 GHz gain, and the same three attempts gave 17.5, 18.5 and 17.6
+nf_39                       Missed. The noise figure at 39 GHz is 18.07 dB at slow_hot and 15.24 dB at slow_cold against 15 dB
+                            (13.26 dB at tt). It follows the 39 GHz gain, and the same three attempts gave 17.5, 18.5 and 17.6
                             dB at slow_hot.
-startup_vce                 Missed at four corners, met at slow_hot (1.48 V). The largest Vce of a conducting npn13G2 over the
+startup_vce                 Missed at four corners, met at slow_hot (1.49 V). The largest Vce of a conducting npn13G2 over the
                             power-up is 2.70 V at fast_cold, in the buffer pair. While the buffer's tail current is small its
                             loads drop nothing, so the cascode and the pair share VCC, and at -40 C a device counts as
                             conducting from a nanoampere. The bias block stays within 1.5 V at every corner. Three attempts
                             reached 2.88, 2.60 and 2.70 V at fast_cold (note "Start-up order of the bias block").
-quad_28                     Missed. The worst of 30 mismatch samples is 7.34 degrees at slow_cold against 4 degrees, all
-                            samples converged. The input pairs' area draws give 1.8 degrees rms at the filter taps. Retuned
+quad_28                     Missed. Judged at the committed states 15 and 8, the worst of 30 mismatch samples is 7.90
+                            degrees at slow_cold against 4 degrees, all samples converged. The input pairs' area draws give 1.8 degrees rms at the filter taps. Retuned
                             poles, heavier ballasts and lower filter impedances reached 3.3 degrees at best, at a cost of 2 to
                             6.5 dB of gain (note "Quadrature spread at the filter taps").
-quad_39                     Missed. The worst sample is 6.23 degrees at slow_cold, for the same cause as quad_28.
+quad_39                     Missed. At the committed states 15 and 7 the worst sample is 6.69 degrees at slow_cold, for the
+                            same cause as quad_28.
 ip1db_28 (stretch)          Missed, gates nothing. -17.5 dBm at state 0 at tt against -15 dBm, and -16.7 to -17.6 dBm over all
                             32 states of both beams (make p1db, on the design before the bias block's rework).
-cpu_budget                  Missed. The sign-off took 17 132 s of user and 73 s of system CPU time (287 minutes) on 8 cores
-                            against 150 minutes, timed alone on the machine. An operating point of the channel needs 560 to
-                            1160 gmin-stepping iterations of the kit's npn13G2 card with the rebuilt bias block, against 440
-                            to 610 before, and the sweep bench takes 7 100 s of it. Six attempts are recorded (note "Sign-off
-                            CPU time").
 crossed_startup_vce         Missed at five of the six crossed corners (1.52 to 2.70 V), met at slow_bcs_hot, for the same
                             cause as startup_vce.
 crossed_gain_39             Missed at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB), for the same cause as

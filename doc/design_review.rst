@@ -5,7 +5,7 @@ halquad design review
 1. Review
 =========
 
-The plan was reviewed before any circuit work by reading and hand calculation against the specification and the locked limits. Each finding below names the failing case, its severity, the fix now in the design, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, figures come from the sign-off run of the README (`signoff run signoff/halquad.toml` on 2026-12-20, schematic blocks with the drawn core extracted, capacitance only). A fix that a later finding replaced names that finding.
+The plan was reviewed before any circuit work by reading and hand calculation against the specification and the locked limits. Each finding below names the failing case, its severity, the fix now in the design, and the test or run that covers it with the figure that run gave. Unless a row says otherwise, figures come from the sign-off run of 2026-12-20 (`signoff run signoff/halquad.toml`, schematic blocks with the drawn core extracted, capacitance only); section 6 gives the run of 2026-12-21. A fix that a later finding replaced names that finding.
 
 The findings are listed in the following table.
 
@@ -184,7 +184,7 @@ The first transistor-level cut was read as a design review, netlists, benches an
      - Quad instances and emitter resistors instead; no new diodes.
      - power at tt: 123.3 mW against 130 mW.
 
-The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed` on the rebuilt bias block, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch. Every bench reached its operating point at all six. quad_28_nominal stays at most 2.90 degrees (slow_cold_high), vce_max at most 1.38 V (fast_wcs_cold), vcb_min at least -0.27 V (slow_bcs_hot), loop_margin at least 58.1 degrees (slow_bcs_cold), settles at most 0.31 mV (slow_bcs_hot) and steps_typ_phase at most 1.97 degrees. Two rows miss there as they do at the locked corners: startup_vce at five of the six (1.52 to 2.70 V) and the 39 GHz mean gain at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB) against -3 dB; both are listed in signoff/pending (crossed_startup_vce, crossed_gain_39). The power bench gives 157.4 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.
+The crossed corners (slow process cold at the high supply, fast process hot at the low supply, and passives against transistors) were run once outside CI by `make crossed`, last on 2026-12-21 on the design of section 6, recorded in results/crossed.txt: the quadrature, headroom, loop, power and phase-sweep benches, without mismatch. Every bench reached its operating point at all six. quad_28_nominal at the committed states stays at most 3.45 degrees (slow_cold_high), vce_max at most 1.38 V (fast_wcs_cold), vcb_min at least -0.27 V (slow_bcs_hot), loop_margin at least 58.0 degrees (slow_bcs_cold), settles at most 0.31 mV (slow_bcs_hot) and steps_typ_phase at most 1.97 degrees. Two rows miss there as they do at the locked corners: startup_vce at five of the six (1.52 to 2.70 V) and the 39 GHz mean gain at slow_bcs_hot (-5.52 dB) and slow_bcs_cold (-3.17 dB) against -3 dB; both are listed in signoff/pending (crossed_startup_vce, crossed_gain_39). The power bench gives 157.4 mW at fast_wcs_hot, which the power limit, set at tt only, does not judge.
 
 4. Findings of the model and the long records
 =============================================
@@ -224,7 +224,7 @@ The findings below came from the first runs of the model bench, make corners and
 5. Review of the built specification
 ====================================
 
-The whole specification stood as built when this review was held. One reader who had no part in the design read the netlists, benches and notes, and ran the power bench at fast_hot with every node voltage written out. An idealised linear model of the filter ranked the candidate changes of the quadrature path. The findings below that concern the bias block, the model and the CPU time were fixed in this round; the quadrature path's findings are open and name the rows that will cover them. Unless a row says otherwise, figures come from the sign-off run of the README (schematic blocks with the drawn core extracted, capacitance only).
+The whole specification stood as built when this review was held. One reader who had no part in the design read the netlists, benches and notes, and ran the power bench at fast_hot with every node voltage written out. An idealised linear model of the filter ranked the candidate changes of the quadrature path. The findings below that concern the bias block, the model and the CPU time were fixed in this round; the quadrature path's findings are open and name the rows that will cover them. Unless a row says otherwise, figures come from the sign-off run of 2026-12-20 (schematic blocks with the drawn core extracted, capacitance only); R23 and R27 were closed later and give the run of section 6.
 
 The findings are listed in the following table.
 
@@ -255,8 +255,8 @@ The findings are listed in the following table.
    * - R23
      - The quad bench judges both bands at state 0 of the 28 GHz table, while the pairs' collectors move with code.
      - quadrature figures unrepresentative
-     - Open. Each band with its own table at committed worst states, and an own all-state bench without mismatch.
-     - quad_28_nominal, quad_39_nominal, quad_28, quad_39 and the rows of the all-state bench; pending.
+     - Each band with its own table at both ends of its signed error range, states 15 and 8 at 28 GHz and 15 and 7 at 39 GHz (benches/quad_states.inc); the sweep's ac reads the quadrature of every state (doc/notes/quad-states.md).
+     - Own rows quad_states_28 and quad_states_39 on the sweep, at most 3.41 (slow_cold, state 15) and 2.15 (fast_cold, state 15) degrees, met; quad_28_nominal and quad_39_nominal at the committed states; quad_28 and quad_39 under mismatch, pending (R22, R38).
    * - R24
      - The settling note blamed a slow last approach of VREF_D. The waveforms show a large-signal start-up: VREF_D overshot to 2.71 V at 19 ns, fell to 2.31 V at 47.5 ns under the DAC currents and climbed back at 12 mV/ns; at slow_hot the error amplifier's tail node sat at 0.21 V.
      - costs settles
@@ -275,8 +275,8 @@ The findings are listed in the following table.
    * - R27
      - A sample cannot read the worst state from a nominal pass, and all 64 states in every sample would cost about 400 CPU minutes.
      - the quad bench could not run within the CPU budget
-     - Open. Committed worst states in the quad bench, an all-state bench that fails when the worst state moves.
-     - the all-state bench's rows and cpu_budget; pending.
+     - Committed states in the quad bench, four operating points a sample. The sweep, which solves every state at every corner already, reads the quadrature of all 32 states instead of a bench of its own, and its gap rows fail when the worst state moves off the committed list. F1 stays on quad_28_nominal, which has no samples.
+     - Own rows quad_gap_28 and quad_gap_39, at most 0.010 (39 GHz, slow_hot) degree against 0.25, met. The quad bench took 1 156 s of CPU time for its 155 runs in the run of section 6.
    * - R28
      - A per-state row at 1.5 degrees could not fail on phase, because the transistors' own per-state error is at most 0.73 degree at tt.
      - the new gate would be as weak as the locked one
@@ -287,3 +287,125 @@ The findings are listed in the following table.
      - targets that fail before any change
      - Open for the quadrature change. The allowance stands as built; the 1.45 V margin applies to new or changed devices, and vce_max keeps 1.5 V.
      - vce_max at most 1.47 V (fast_cold), met; headroom of the new devices when the quadrature path changes.
+
+6. Review of the ordered start-up
+=================================
+
+The bias block had been rebuilt to start in order, with holds released by a timer and a comparator on VREF_D. One reader who had no part in the change reran the power bench at fast_cold, fast_hot, tt and slow_cold with every collector current saved, and ran slower supply ramps, a 100 ns dropout to 0 V and a 100 ns brownout to 2.0 V at fast_cold. A second reader measured the cost of an operating point on one-op decks cut from the sweep. The start-up findings (R30 to R34, R41) and the quadrature findings (R38, R42, R43) are open and name the rows that will cover them. The CPU findings were closed by the DAC rebuild, the HOLD latch and the all-state quadrature reading. Their figures come from `signoff run signoff/halquad.toml` on 2026-12-21, timed with `/usr/bin/time` alone on an 8-core machine (schematic blocks with the drawn core extracted, capacitance only), unless a row says otherwise.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - R30
+     - HOLD falls at 23 to 25 ns at the fast corners while each DAC diode carries about 10 uA of its 200 to 250 uA. The 4 mA of DAC load then arrives from 20 to 40 ns, VREF_D sags 0.43 V (fast_cold) and 0.31 V (fast_hot), and every quad conducts at 67 to 78 % of its current at 1.69 to 1.87 V for 13 to 15 ns; at fast_cold the input pairs' base-collector junctions are forward-biased by 0.47 V.
+     - real overstress at every fast power-up
+     - Open. VREF_D declared good only under its real load, HOLD and HOLDB from a logic stage with a strong pull-up, VB_IN pulled down while HOLD is up.
+     - startup_vce and an own row on the largest Vce above 1 % of a device's current, every corner; pending.
+   * - R31
+     - The buffer tail is released 3 ns after HOLDB by a fixed RC, before VB_BUF and VB_CAS are at their levels: the buffer pair conducts 80 to 109 uA at 1.65 V at the fast corners. At sub-microampere currents the pair reads 2.3 to 2.7 V, because at zero tail current the stack cannot split 3.4 V into two devices at 1.5 V.
+     - real overstress at the fast corners
+     - Open. The tail released once VB_BUF is at its level; VB_CAS as in R41.
+     - startup_vce at every corner; pending.
+   * - R32
+     - A supply dip defeats the holds. The timer has no discharge path and never re-arms. In a 100 ns brownout to 2.0 V the pass gate winds down to 0.49 V, VREF_D jumps 0.68 V high on the return and recovers only at 236 ns, the one-sided comparator reports ready, and the bias block's Xqv conducts 127 uA at 1.99 V. In a dropout to 0 V the returning edge couples VB_IN up to 1.16 V while HOLD is up.
+     - overstress on every supply glitch
+     - Open. A supply detector that discharges the timer and raises HOLD and HOLDB (and so clears the HOLD latch of R44), a floor on PASS_G, a window on VREF_D.
+     - brownout and dropout cases in the power bench at the fast corners; pending.
+   * - R33
+     - The ready comparator reads the sense chain's foot, which means something only while the chain carries its 50 uA. In a 1 us ramp at fast_cold it reports ready at VCC 1.46 V with VREF_D at 0.75 V, and HOLD lets go for good at VCC 2.03 V.
+     - the order does not exist in a slow ramp
+     - Open. Ready gated by supply-good and by chain current, with hysteresis.
+     - a 1 us ramp case, recorded in the start-up note; pending.
+   * - R34
+     - The pending reason and the notes read the start-up overstress as leakage, while the fast-corner failures are at 80 to 184 uA; the quads fail at 25 to 45 ns, VREF_D undershoots at fast_cold too, and the pairs do not turn on under a settled VREF_D. power_post printed one worst point without its current.
+     - the pending reason rests on a wrong reading
+     - Open. The power bench prints, for each device family, the largest Vce above 1 % and 10 % of its operating current and the time spent above 1.5 V; pending reason and notes restated from those figures.
+     - power bench output and signoff/pending; pending.
+   * - R35
+     - The sign-off took 287 CPU minutes. A two-core machine gives CI 120 minutes, so nothing would land there. Ac and two .noise analyses a state solve three operating points, no simulator option lowers their cost, a PSP instance costs about 12 us a Newton iteration, and 396 of the channel's 471 MOS instances sat in the DACs, 200 of them select logic.
+     - CI cannot land on a two-core machine
+     - The DACs rebuilt with the same weights and matching and 63 instances each, 252 in all (doc/notes/dac-steering.md); the HOLD latch of R44; the quadrature of every state read from the sweep's ac. The sweep keeps .noise at every state, because the budget closed without a cut there (doc/notes/cpu-budget.md).
+     - Both configurations took 90.0 CPU minutes together in the timed run (5 353 s and 49 s), against 150; cpu_budget off the pending list.
+   * - R36
+     - The configuration and the CPU note said that itl2 = 20 makes a gmin step give up after 20 iterations. ngspice raises any per-step limit under 100 to 100; itl2 sets when dynamic gmin stepping grows its step (5 iterations or fewer) or shrinks it (more than 15).
+     - a comment claims what the simulator does not do
+     - Comment and note restated.
+     - reading of signoff/halquad.toml and doc/notes/cpu-budget.md.
+   * - R37
+     - A clean-clone CI on 8 cores with two other simulations beside it ended SIGNOFF FAIL after 3456 s: the sweep at slow_hot and fast_hot and the cross bench at slow_hot hit their time-outs.
+     - CI fails on a busy machine
+     - The runs made cheaper, with no bench's minutes raised and no patience set.
+     - The longest run of the timed sign-off, the sweep at fast_hot, took 432 s, 16 % of its 45 minutes, and the cross bench at fast_hot 264 s, 15 % of its 30; the clean-clone CI of the README.
+   * - R38
+     - The quadrature rows were judged at state 0, while the nominal error moves with the state by as much as over the corners: 0.18 to 3.41 degrees at slow_cold and 28 GHz, worst at state 15 (2.86 at state 0). The budget left 0.6 degree for the spread at slow_cold instead of about 1.8.
+     - the quadrature budget is short of the spread
+     - Read at every state now (R23). Open for the quadrature path: the budget takes the worst state, and candidates that hold the pairs' load fixed with code join the study.
+     - quad_states_28, quad_states_39 and the gap rows, met; quad_28 and quad_39 under mismatch, pending.
+   * - R39
+     - The CPU work named levers that could not reach 150 minutes by themselves: about 180 to 210 minutes after a noise cut and a DAC cut.
+     - cpu_budget could not close as written
+     - A bench-by-bench ledger for both configurations (doc/notes/cpu-budget.md). The operating point's iteration count was the lever that closed it: the HOLD latch and the DAC rebuild took sixteen operating points a corner from 98 382 Newton iterations over the five corners to 36 874.
+     - the ledger and the timed run of this section.
+   * - R40
+     - "No run over a third of its time-out" could be met by raising a bench's minutes, and splitting the sweep by band is barred by the locked rows.
+     - the criterion passes a weak implementation
+     - No run over half its time-out at its slowest corner on a quiet core, no minutes raised, no patience set.
+     - the run folders' times of the timed run: the sweep at fast_hot took 432 s at most, the cross bench 264 s.
+   * - R41
+     - VB_CAS at its full drop before the buffer tail starts would put the cascode near 1.65 V at 1 % of its current at fast_cold.
+     - moves R31's overstress to the cascode
+     - Open. VB_CAS a fixed part plus a part that follows the tail one for one with the load drop, checked in an hq_buf block run at 1, 10 and 100 % of the tail current.
+     - startup_vce and the 1 % row at every corner; pending.
+   * - R42
+     - The quadrature study was to draw mismatch in the core alone, which reads 5.50 degrees at slow_cold where the sign-off reads 7.34, and its budget took 2.2 sigma where the sign-off shows 2.45.
+     - the quad rows would pass the study and fail in the sign-off
+     - Open. The study draws mismatch in every block, budgets 2.45 sigma, and the chosen candidate runs the quad bench at slow_cold with 30 samples before the core is redrawn.
+     - quad_28 and quad_39; pending.
+   * - R43
+     - A third filter stage with followers of 0.65 mA a tap adds 8.6 mW to 123.3 mW.
+     - breaks the power row
+     - Open. Such a candidate takes at least 1.2 mA from elsewhere, named with the rows it moves.
+     - power at tt; the study table.
+   * - R44
+     - HOLD, HOLDB and the buffer tail's short sit near 0 V in every operating point, but HOLD was set at DC by a 10 uA pull-up against the comparator's output. Gmin stepping passed through the held state on its way, and one operating point took 548 iterations with the holds forced to 0 V against 1186 without, at slow_hot.
+     - about half of the sign-off's CPU time at the hot corners
+     - A latch on HOLD: once HOLD has fallen, an inverter turns on a 1 x 8 um keeper that holds it at ground (hq_bias). The power-up order is the same; the keeper gives way when VCC dips to 1.2 V (C1).
+     - Sixteen operating points a corner over five corners (doc/notes/cpu-budget.md): 38 126 iterations with the latch alone against 98 382; power bench at every corner, against the design before: power within 0.02 mW, startup_vce within 0.002 V except slow_hot (1.481 to 1.490 V, still under 1.5 V), startup_release 0.007 to 0.012 V.
+
+7. Review of the DAC rebuild and the HOLD latch
+===============================================
+
+The DAC rebuild and the HOLD latch change a block's topology, so a reader who had no part in them reviewed them against the specification and the plan before the sign-off run. It ran the DAC block bench at tt, ss and -40 C with VDD_LV at 1.08 V, ff at -40 and 85 C with 1.32 V, six fixed mismatch seeds of each DAC, the power bench at fast_cold, fast_hot and slow_cold, and 400 ns copies of the power bench at fast_hot with 100 ns dips of VCC to 2.0, 1.2 and 0 V. It found the weights, the constant total current and the matching unchanged and the power-up order the same, and reported the three findings below. Figures come from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - C1
+     - With a 4 x 0.5 um keeper, a 100 ns dip of VCC to 1.2 V at fast_hot left HOLD latched at 6 mV, so VB_IN stayed driven through the dip, and on the return every beam-A quad conducted above 1.5 V for up to 0.86 ns, at most 2.07 V. Without the latch HOLD rose with VCC once the comparator dropped out, and no quad went above 1.40 V.
+     - overstress on a supply dip that the holds covered before
+     - A 1 x 8 um keeper, which the pull-up overcomes when VCC dips and its gate line collapses. The supply detector of R32 is to clear the latch in any dip.
+     - The 1.2 V dip at fast_hot: quads at most 1.39 V, as without the latch; at fast_cold 1.99 V against 1.95 V without the latch and 2.00 V with the stronger keeper. Sixteen operating points a corner over five corners, with the first cut of the rebuilt DAC: 37 173 iterations against 35 436 with the stronger keeper.
+   * - C2
+     - The sign inverter, a minimum device, drove 180 um of switch gate, and D4 drove the same directly: sign_bar's edges took 0.9 to 1.7 ns against 0.1 to 0.15 ns before, and the sign step settled to 1 % in 9.8 ns against 7.4 ns (ss, -40 C, 1.08 V).
+     - slower sign switching than the design before
+     - Two inverters of 8 and 4 um drive the sign and its complement, and the pin sees one of them.
+     - DAC block bench: sign_bar and sign edges 0.16 to 0.25 ns at tt and ss; sign step settled in 8.7 and 10.9 ns at tt against 9.6 and 9.6 before.
+   * - C3
+     - In the sign-step transient at ff, -40 C and 1.32 V, code pin D3 is kicked to 1.386 V through the on-switch's gate-drain capacitance, above the 1.32 V of an sg13_lv device; the design before reached 1.376 V on D0.
+     - a bench pin driven through 1 kohm exceeds the lv range briefly
+     - Open. The pins come from the user's 1.2 V logic; the block bench drives them through 1 kohm, which is weaker than a logic output. Left for the start-up work's review of every lv device.
+     - DAC block bench lv_voltage_max_tran_v: 1.29 V at tt, 1.28 V at ss.

@@ -19,7 +19,7 @@ The signal path and the control path are shown below.
 
 ## 2. Results
 
-The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-20, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending. The run ended SIGNOFF OPEN: every failing item is pending, and the planted faults were caught.
+The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-21, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending. The run ended SIGNOFF OPEN: every failing item is pending, and the planted faults were caught.
 
 | Figure | Limit | Worst value | Corner | Status |
 |---|---|---|---|---|
@@ -31,19 +31,21 @@ The table below gives the worst figure over the five locked corners (tt, slow_co
 | mean gain, 39 GHz | at least -3 dB | -5.05 dB (tt -0.60 dB, slow_cold -2.77 dB) | slow_hot | pending |
 | cross-beam phase, 28 / 39 GHz | at most 1.5 deg | 0.58 / 0.47 deg | slow_cold | met |
 | cross-beam gain, 28 / 39 GHz | at most 0.25 dB | 0.074 / 0.054 dB | slow_cold | met |
-| noise figure, 28 GHz | at most 15 dB | 13.96 dB (tt 10.52 dB) | slow_hot | met |
+| noise figure, 28 GHz | at most 15 dB | 13.95 dB (tt 10.52 dB) | slow_hot | met |
 | noise figure, 39 GHz | at most 15 dB | 18.07 dB (tt 13.26 dB, slow_cold 15.24 dB) | slow_hot | pending |
-| quadrature error under mismatch, 30 samples a corner, 28 / 39 GHz | at most 4 deg | 7.34 / 6.23 deg | slow_cold | pending |
-| quadrature error without mismatch, 28 / 39 GHz (own rows) | at most 4 deg | 2.86 / 2.02 deg | slow_cold, fast_cold | met |
+| quadrature error under mismatch at the committed states, 30 samples a corner, 28 / 39 GHz | at most 4 deg | 7.90 / 6.69 deg | slow_cold | pending |
+| quadrature error without mismatch at the committed states, 28 / 39 GHz (own rows) | at most 4 deg | 3.41 / 2.15 deg | slow_cold, fast_cold | met |
+| quadrature error without mismatch over all 32 states, 28 / 39 GHz (own rows) | at most 4 deg | 3.41 / 2.15 deg | slow_cold, fast_cold | met |
+| all-state worst above the committed states, 28 / 39 GHz (own rows) | at most 0.25 deg | 0 / 0.010 deg | slow_hot | met |
 | supply power | at most 130 mW at tt | 123.3 mW | tt | met |
 | largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.47 V | fast_cold | met |
 | smallest npn13G2 Vcb, -15 dBm in (own row) | at least -0.3 V | -0.27 V | slow_hot | met |
-| settled peak-to-peak | at most 1 mV | 0.54 mV (tt 0.05 mV) | slow_hot | met |
-| largest Vce of a conducting npn13G2 over the power-up (own row) | at most 1.5 V | 2.70 V (tt 2.56 V, slow_hot 1.48 V) | fast_cold | pending |
-| start-up holds released by 95 ns (own row) | at most 0.1 V | 0.013 V | slow_hot | met |
+| settled peak-to-peak | at most 1 mV | 0.55 mV (tt 0.06 mV) | slow_hot | met |
+| largest Vce of a conducting npn13G2 over the power-up (own row) | at most 1.5 V | 2.70 V (tt 2.56 V, slow_hot 1.49 V) | fast_cold | pending |
+| start-up holds released by 95 ns (own row) | at most 0.1 V | 0.012 V | slow_hot | met |
 | bias loop phase margin | at least 45 deg | 90.7 deg | slow_hot | met |
-| every feedback loop's phase margin | at least 45 deg | 56.7 deg | fast_cold | met |
-| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 6.35 / 6.22 deg | tt | met |
+| every feedback loop's phase margin | at least 45 deg | 56.5 deg | fast_cold | met |
+| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 5.04 / 4.98 deg | tt | met |
 | steps_typ on the sweep without noise (own row, the DAC fault's target) | at most 11.25 deg | 1.24 deg | tt | met |
 | rms phase error, 28 / 39 GHz (stretch) | at most 4 deg | 1.17 / 1.10 deg | fast_hot | met |
 | input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.5 dBm | tt | printed, missed |
@@ -51,22 +53,25 @@ The table below gives the worst figure over the five locked corners (tt, slow_co
 | the model's quadrature error at 28 GHz (own row, the second F1 entry's target) | at most 4 deg | 1.05 deg | tt | met |
 | the model against the transistors state by state, phase / gain (own rows) | at most 0.5 deg / 0.25 dB | 0.40 deg / 0.061 dB | slow_cold | met |
 
-The planted faults F1 (the filter's Q capacitors, rebuilt into the drawn core) and F2 (a DAC sign) were caught in the same run, F1 twice: by the transistors' quad_28_nominal (11.7 to 14.2 deg over the corners) and by the model's own quadrature row (13.8 deg with the patch).
+The planted faults F1 (the filter's Q capacitors, rebuilt into the drawn core) and F2 (a DAC sign) were caught in the same run, F1 twice: by the transistors' quad_28_nominal (13.6 to 16.7 deg over the corners) and by the model's own quadrature row (13.8 deg with the patch). F2 gave a step error of 24.3 deg.
+
+The quad bench judges each band with its own table at both ends of its signed error range over the 32 states (states 15 and 8 at 28 GHz, 15 and 7 at 39 GHz), and the sweep reads the quadrature of every state, so a design change that moves the worst state off that list fails the gap rows (doc/notes/quad-states.md). Judged at those states the mismatch rows read 7.90 and 6.69 deg, against 7.34 and 6.23 deg at state 0 of the 28 GHz table before.
 
 The drawn core has its own sign-off, `signoff run signoff/hq_core.toml`, which ended SIGNOFF PASS in a run on the same day: DRC with zero errors, LVS matched, capacitance-only extraction (wire resistance is not extracted), core_quad 1.83 deg at slow_cold against 4 deg on the extraction, and the planted fault F3 (the Q tap routed the long way round) caught. doc/core.md describes the layout.
 
-The following table gives the time of both runs, each timed with `/usr/bin/time` alone on an 8-core machine on 2026-12-20.
+The following table gives the time of both runs, each timed with `/usr/bin/time` alone on an 8-core machine on 2026-12-21.
 
 | Run | Wall time, 8 cores | CPU time (user + system) |
 |---|---|---|
-| `signoff run signoff/halquad.toml` | 2563 s | 17 205 s (287 min) |
-| `signoff run signoff/hq_core.toml` | 35 s | 125 s |
+| `signoff run signoff/halquad.toml` | 785 s | 5 353 s |
+| `signoff run signoff/hq_core.toml` | 16 s | 49 s |
+| both | | 5 402 s (90.0 min) |
 
-The CPU time is over the 150 minutes that a 2-core CI machine allows for. It is listed as cpu_budget in signoff/pending, with the attempts in doc/notes/cpu-budget.md: an operating point of the channel needs 560 to 1160 gmin-stepping iterations with the rebuilt bias block, against 440 to 610 before, and the sweep bench's three operating points a state take 7 100 s of it.
+Both runs together stay within the 150 CPU minutes that a 2-core CI machine allows for, against 289 minutes before. An operating point now takes about a third of the Newton iterations: the start-up hold HOLD is latched at ground once released, instead of being settled by a 10 uA pull-up against a comparator, and the DACs have 63 MOS instances each instead of 99, with the same weights and matching. The longest run, the sweep at fast_hot, took 432 s against its 45-minute time-out. doc/notes/cpu-budget.md keeps the ledger, bench by bench.
 
-The bias block brings its levels up in order (doc/notes/startup-order.md): every bias-block device and every combiner stays within 1.5 V over the whole power-up, and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt). The buffer's pair and cascode, and at the cold corners the quads, still pass through small currents across more than 1.5 V while the stack starts; the own row startup_vce is pending with three attempts. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
+The bias block brings its levels up in order (doc/notes/startup-order.md): every bias-block device and every combiner stays within 1.5 V over the whole power-up, and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt, rerun on this design). The buffer's pair and cascode, and at the cold corners the quads, still pass through current across more than 1.5 V while the stack starts; the own row startup_vce is pending with three attempts. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
 
-The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.07 deg of the transistors' at the five locked corners, and its states within 0.40 deg and 0.061 dB of the transistors' one by one. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.03 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's rework. doc/datasheet.rst gives every figure with its corner and source.
+The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.07 deg of the transistors' at the five locked corners, and its states within 0.40 deg and 0.061 dB of the transistors' one by one. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.03 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's rework, and results/model.txt before the DAC rebuild. doc/datasheet.rst gives every figure with its corner and source.
 
 ## 3. Use
 

@@ -11,11 +11,13 @@ The levels come up as follows.
 3. The replica loop sets VB_INR at 200 uA. Its follower drives only the replica base and two gates, so it settles fast and does not sag when the loads arrive.
 4. VREF_D is regulated against VB_INR through the sense chain. A PMOS-input comparator compares the chain's foot with VB_INR.
 5. HOLDB falls when a timer (10 uA into 0.15 pF) has run out. It releases the VB_BUF follower, and 3 ns later the buffer tail.
-6. HOLD falls when, in addition, VREF_D is within 0.1 V of its level. It releases the VB_IN follower, whose drain supply it switches, so the modulator pairs turn on under a settled VREF_D, VB_CB and VB_CAS.
+6. HOLD falls when, in addition, VREF_D is within 0.1 V of its level. It releases the VB_IN follower, whose drain supply it switches, so the modulator pairs turn on under a settled VREF_D, VB_CB and VB_CAS. Once HOLD is below an inverter's threshold, a 1 x 8 um keeper holds it at ground.
 7. VB_CAS hangs 0.65 V below VCC on the flat current, plus 0.2 V from a copy of the buffer tail, so the drop grows with the tail as the load drop does. VB_BUF sits 0.35 V above its follower, which puts the buffer tail's drain near 0.5 V.
 8. VB_CB's bypass in each hq_vm returns to VCC, so VB_CB follows the supply ramp and the combiners do not see the ramp across them.
 
-HOLD and HOLDB start at VCC through their capacitors and are pulled up by 10 uA, so no node is released before the reference runs. The power bench prints the largest level of HOLD, HOLDB and the buffer tail's short over 95 to 100 ns, and the own row startup_release holds it under 0.1 V at every corner, so a hold that does not let go fails the sign-off.
+HOLD and HOLDB start at VCC through their capacitors and are pulled up by 10 uA, so no node is released before the reference runs.
+
+The keeper was added so that the operating point finds HOLD driven by a logic stage rather than by the pull-up against the comparator (doc/notes/cpu-budget.md). It engages when HOLD first falls, at about 25 ns at the fast corners, and holds HOLD at ground through the 35 to 48 ns during which the comparator used to raise it part way again while VREF_D sagged under the DAC currents; that partial rise never switched the VB_IN follower off, and the power bench's rows stay within 0.01 V. The keeper is weak enough that the pull-up, switched fully on as the reference collapses, overcomes it when VCC dips to 1.2 V, so such a dip re-arms HOLD as before (design review C1). The supply detector that the holds still lack (design review R32) must clear the latch as well. The power bench prints the largest level of HOLD, HOLDB and the buffer tail's short over 95 to 100 ns, and the own row startup_release holds it under 0.1 V at every corner, so a hold that does not let go fails the sign-off.
 
 ## Results
 
