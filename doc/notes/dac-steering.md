@@ -32,3 +32,18 @@ In the channel, the sweep without noise at the five corners gives the same figur
 |---|---|---|
 | 107 nA of offset at code 0 at ss, -40 C and VDD_LV 1.08 V, +-0.002 LSB by sign, where the first cut had none | copy a passed one switch and copy b two, so the merged a source sat at another drain voltage than the b sources it balances | an always-on switch ahead of copy a's sign pair; 0.3 nA left |
 | sign edges of 0.9 to 1.7 ns and a sign step 2.3 ns slower to settle (design review C2) | one minimum inverter drove 180 um of switch gate, and the pin the other 180 um | two 8 and 4 um inverters for the sign and its complement |
+
+## Sign-off rows that moved
+
+The DAC rebuild, the HOLD latch (doc/notes/startup-order.md) and the quad bench's committed states (doc/notes/quad-states.md) landed together. The following table gives every row whose printed figure moved between the timed sign-off runs of 2026-12-20 and 2026-12-21, with the change that moved it, from power bench runs of each step at the five corners (`signoff sim signoff/halquad.toml power --corner C`). Every other row gives the same figure to the printed digit.
+
+| Row | 2026-12-20 | 2026-12-21 | Moved by |
+|---|---|---|---|
+| nf_28, slow_hot | 13.96 dB | 13.95 dB | the DAC rebuild, which raises the slow corners' gains by up to 0.003 dB |
+| settles, slow_hot | 0.54 mV | 0.55 mV | the DAC rebuild: 0.539 mV before, 0.543 mV with the first cut, 0.548 mV with the buffered sign; the keeper did not move it |
+| loop_margin, fast_cold | 56.7 deg | 56.5 deg | the DAC rebuild and the latch together; they were not run apart here (60.91 to 60.78 deg at tt) |
+| startup_vce, slow_hot | 1.48 V | 1.49 V | both: 1.4805 V before, 1.4833 V with the DAC rebuild and a strong keeper, 1.4905 V with the 1 x 8 um keeper |
+| startup_release | 0.013 V | 0.012 V | the latch, which pulls HOLD lower |
+| phase_rms_28_mismatch, phase_rms_39_mismatch | 6.35 / 6.22 deg | 5.04 / 4.98 deg | the samples: with other MOS instances in the DACs the fixed seeds draw other values for the devices that follow them in the netlist |
+| quad_28, quad_39 | 7.34 / 6.23 deg | 7.90 / 6.69 deg | the committed states, and the samples as above |
+| quad_28_nominal, quad_39_nominal | 2.86 / 2.02 deg | 3.41 / 2.15 deg | the committed states |
