@@ -67,7 +67,7 @@ The following table gives the time of both runs, each timed with `/usr/bin/time`
 | `signoff run signoff/hq_core.toml` | 16 s | 49 s |
 | both | | 5 402 s (90.0 min) |
 
-Both runs together stay within the 150 CPU minutes that a 2-core CI machine allows for, against 289 minutes before. An operating point now takes about a third of the Newton iterations: the start-up hold HOLD is latched at ground once released, instead of being settled by a 10 uA pull-up against a comparator, and the DACs have 63 MOS instances each instead of 99, with the same weights and matching. The longest run, the sweep at fast_hot, took 432 s against its 45-minute time-out. doc/notes/cpu-budget.md keeps the ledger, bench by bench.
+Both runs together stay within the 150 CPU minutes that a 2-core CI machine allows for, against 289 minutes before. An operating point now takes about a third of the Newton iterations: the start-up hold HOLD is latched at ground once released, instead of being settled by a 10 uA pull-up against a comparator, and the DACs have 63 MOS instances each instead of 99, with the same weights and matching. The longest run, the sweep at fast_hot, took 432 s against its 45-minute time-out. doc/notes/cpu-budget.md keeps the ledger, bench by bench. A clean-clone `.ci/run` of commit dc993db, with an empty HOME, passed in 793 s on 8 cores (5 034 s of CPU time, pytest included).
 
 The bias block brings its levels up in order (doc/notes/startup-order.md): every bias-block device and every combiner stays within 1.5 V over the whole power-up, and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt, rerun on this design). The buffer's pair and cascode, and at the cold corners the quads, still pass through current across more than 1.5 V while the stack starts; the own row startup_vce is pending with three attempts. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
 
