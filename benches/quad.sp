@@ -36,10 +36,7 @@ foreach band 28 39
     set kb = $state
     .include $ROOT/benches/codes_set.inc
     ac lin 1 $freq $freq
-    let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
-    let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
-    let skew = 180/pi*(cph(vq) - cph(vi)) - 90
-    let skew = real(skew - 360*floor((skew + 180)/360))
+    .include $ROOT/benches/tap_skew.inc
     let error = abs(skew)
     let amplitude = real(db(vq/vi))
     echo error_{$band}_s{$state}_deg = $&error

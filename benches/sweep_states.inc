@@ -56,11 +56,8 @@ foreach band 28 39
     set gbre = "$&gain_re"
     set gbim = "$&gain_im"
 
-    * signed quadrature error at the input-pair bases, as the quad bench reads it
-    let vi = v(xdut.xfront.ip) - v(xdut.xfront.in)
-    let vq = v(xdut.xfront.qp) - v(xdut.xfront.qn)
-    let skew = 180/pi*(cph(vq) - cph(vi)) - 90
-    let skew = real(skew - 360*floor((skew + 180)/360))
+    * signed quadrature error at the input-pair bases
+    .include $ROOT/benches/tap_skew.inc
     set quad = "$&skew"
     destroy all
 
