@@ -111,8 +111,12 @@ def _header_number(path, header, key):
     return value
 
 
-def read_raw(path):
-    """Node voltages of a transient raw file, binary or ASCII: (time, {node: values})."""
+def read_raw(path, currents=False):
+    """Node voltages of a transient raw file, binary or ASCII: (time, {node: values}).
+
+    With currents, also the saved currents, by the name inside i(...):
+    (time, {node: values}, {current: values}).
+    """
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -191,13 +195,18 @@ def read_raw(path):
         raise metrics.DataError(path, "time runs backwards")
 
     nodes = {}
+    branches = {}
     for index, (name, kind) in enumerate(names):
-        if kind != "voltage":
-            continue
-        match = re.fullmatch(r"v\((.+)\)", name)
-        nodes[match.group(1) if match else name] = values[index::variables]
+        if kind == "voltage":
+            match = re.fullmatch(r"v\((.+)\)", name)
+            nodes[match.group(1) if match else name] = values[index::variables]
+        elif kind == "current" and currents:
+            match = re.fullmatch(r"i\((.+)\)", name)
+            branches[match.group(1) if match else name] = values[index::variables]
     if not nodes:
         raise metrics.DataError(path, "no node voltages")
+    if currents:
+        return time, nodes, branches
     return time, nodes
 
 

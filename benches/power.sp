@@ -6,9 +6,10 @@
 * at 50 ns kicks the channel; the last 5 ns must be quiet on every output
 * pin, tail node and bias node. Power is taken from the transient, never
 * from an op. IREF ramps with the supplies, so the run starts from a
-* genuinely dead circuit. The expanded listing and every node voltage go to
-* power.lst and power.raw, from which benches/power_post.py takes the
-* largest Vce of a conducting npn13G2 over the whole run.
+* genuinely dead circuit. The expanded listing, every node voltage and every
+* device current go to power.lst and power.raw, from which
+* benches/power_post.py takes the largest Vce of each npn13G2 family while it
+* conducts, with the collector current at that point.
 
 .include $ROOT/benches/fixture.sp
 
@@ -19,7 +20,9 @@
 * period (unity gain near 100 MHz); the kick and the ramp set their own
 * breakpoints, and the truncation-error control takes smaller steps where
 * the channel rings.
-.options method=gear
+* savecurrents keeps each npn13G2's collector current, @q...[ic], in the
+* raw file; it costs nothing measurable in run time.
+.options method=gear savecurrents
 .tran 10p 100n 0 50p
 
 .control

@@ -291,7 +291,7 @@ The findings are listed in the following table.
 6. Review of the ordered start-up
 =================================
 
-The bias block had been rebuilt to start in order, with holds released by a timer and a comparator on VREF_D. One reader who had no part in the change reran the power bench at fast_cold, fast_hot, tt and slow_cold with every collector current saved, and ran slower supply ramps, a 100 ns dropout to 0 V and a 100 ns brownout to 2.0 V at fast_cold. A second reader measured the cost of an operating point on one-op decks cut from the sweep. The start-up findings (R30 to R34, R41) and the quadrature findings (R38, R42, R43) are open and name the rows that will cover them. The CPU findings were closed by the DAC rebuild, the HOLD latch and the all-state quadrature reading. Their figures come from `signoff run signoff/halquad.toml` on 2026-12-21, timed with `/usr/bin/time` alone on an 8-core machine (schematic blocks with the drawn core extracted, capacitance only), unless a row says otherwise.
+The bias block had been rebuilt to start in order, with holds released by a timer and a comparator on VREF_D. One reader who had no part in the change reran the power bench at fast_cold, fast_hot, tt and slow_cold with every collector current saved, and ran slower supply ramps, a 100 ns dropout to 0 V and a 100 ns brownout to 2.0 V at fast_cold. A second reader measured the cost of an operating point on one-op decks cut from the sweep. R34 is closed by the readings with currents; the other start-up findings (R30 to R33, R41) are open, with the reworked start-up of section 8 on its branch, and the quadrature findings (R38, R42, R43) are open and name the rows that will cover them. The CPU findings were closed by the DAC rebuild, the HOLD latch and the all-state quadrature reading. Their figures come from `signoff run signoff/halquad.toml` on 2026-12-21, timed with `/usr/bin/time` alone on an 8-core machine (schematic blocks with the drawn core extracted, capacitance only), unless a row says otherwise.
 
 The findings are listed in the following table.
 
@@ -307,27 +307,27 @@ The findings are listed in the following table.
    * - R30
      - HOLD falls at 23 to 25 ns at the fast corners while each DAC diode carries about 10 uA of its 200 to 250 uA. The 4 mA of DAC load then arrives from 20 to 40 ns, VREF_D sags 0.43 V (fast_cold) and 0.31 V (fast_hot), and every quad conducts at 67 to 78 % of its current at 1.69 to 1.87 V for 13 to 15 ns; at fast_cold the input pairs' base-collector junctions are forward-biased by 0.47 V.
      - real overstress at every fast power-up
-     - Open. VREF_D declared good only under its real load, HOLD and HOLDB from a logic stage with a strong pull-up, VB_IN pulled down while HOLD is up.
+     - Open. Built on the branch startup-rework (HOLD released only with the DAC currents present, HOLD and HOLDB from CMOS logic, VB_IN pulled down while HOLD is up) and met in simulation, not landed (section 8, S11).
      - startup_vce and an own row on the largest Vce above 1 % of a device's current, every corner; pending.
    * - R31
      - The buffer tail is released 3 ns after HOLDB by a fixed RC, before VB_BUF and VB_CAS are at their levels: the buffer pair conducts 80 to 109 uA at 1.65 V at the fast corners. At sub-microampere currents the pair reads 2.3 to 2.7 V, because at zero tail current the stack cannot split 3.4 V into two devices at 1.5 V.
      - real overstress at the fast corners
-     - Open. The tail released once VB_BUF is at its level; VB_CAS as in R41.
+     - Open. On the branch the tail node is held at VB_PRE until the tail is released with VB_BUF at its level, and the cascodes carry a 1 % bleed while held; the buffer pair then reads at most 1.47 V (fast_cold), not landed (S11).
      - startup_vce at every corner; pending.
    * - R32
      - A supply dip defeats the holds. The timer has no discharge path and never re-arms. In a 100 ns brownout to 2.0 V the pass gate winds down to 0.49 V, VREF_D jumps 0.68 V high on the return and recovers only at 236 ns, the one-sided comparator reports ready, and the bias block's Xqv conducts 127 uA at 1.99 V. In a dropout to 0 V the returning edge couples VB_IN up to 1.16 V while HOLD is up.
      - overstress on every supply glitch
-     - Open. A supply detector that discharges the timer and raises HOLD and HOLDB (and so clears the HOLD latch of R44), a floor on PASS_G, a window on VREF_D.
+     - Open. On the branch a supply detector re-arms the timer and every hold, holds the pass device and the constant PMOS line off while VCC is low, and a window on VREF_D gates HOLD; every dips row met at fast_hot, not landed (S11). A brownout above the detector's threshold is not covered (S1).
      - brownout and dropout cases in the power bench at the fast corners; pending.
    * - R33
      - The ready comparator reads the sense chain's foot, which means something only while the chain carries its 50 uA. In a 1 us ramp at fast_cold it reports ready at VCC 1.46 V with VREF_D at 0.75 V, and HOLD lets go for good at VCC 2.03 V.
      - the order does not exist in a slow ramp
-     - Open. Ready gated by supply-good and by chain current, with hysteresis.
+     - Open. On the branch the window comparators take their tails from the flat line, so an absent chain reads as not ready; no hysteresis. The 1 us ramp was not run.
      - a 1 us ramp case, recorded in the start-up note; pending.
    * - R34
      - The pending reason and the notes read the start-up overstress as leakage, while the fast-corner failures are at 80 to 184 uA; the quads fail at 25 to 45 ns, VREF_D undershoots at fast_cold too, and the pairs do not turn on under a settled VREF_D. power_post printed one worst point without its current.
      - the pending reason rests on a wrong reading
-     - Open. The power bench prints, for each device family, the largest Vce above 1 % and 10 % of its operating current and the time spent above 1.5 V; pending reason and notes restated from those figures.
+     - Closed. The power bench saves every collector current, and benches/power_post.py prints for each family the largest Vce above 1 % and 10 % of its operating current and the longest time above 1.5 V (tests/test_headroom.py, known answers in both listing orders, garbled inputs). Own row startup_vce_1pct; the dips bench judges both criteria over each recovery. The pending reason and doc/notes/startup-order.md and settles.md are restated from the readings (fast_cold: 2.70 V at 0.09 uA under the old criterion, 2.05 V with the quads at 2.4 % of their current).
      - power bench output and signoff/pending; pending.
    * - R35
      - The sign-off took 287 CPU minutes. A two-core machine gives CI 120 minutes, so nothing would land there. Ac and two .noise analyses a state solve three operating points, no simulator option lowers their cost, a PSP instance costs about 12 us a Newton iteration, and 396 of the channel's 471 MOS instances sat in the DACs, 200 of them select logic.
@@ -362,7 +362,7 @@ The findings are listed in the following table.
    * - R41
      - VB_CAS at its full drop before the buffer tail starts would put the cascode near 1.65 V at 1 % of its current at fast_cold.
      - moves R31's overstress to the cascode
-     - Open. VB_CAS a fixed part plus a part that follows the tail one for one with the load drop, checked in an hq_buf block run at 1, 10 and 100 % of the tail current.
+     - Open, and the fix as stated does not hold. The block run benches/blocks/buf_split.sp (0 to 100 % of the tail, five corners) shows that one-for-one tracking leaves no fixed part that keeps both devices at 1.45 V at fast_cold (cascode at most 0.547 V, pair at 1 % at least 0.60 V); the present law, about 0.6 V fixed and 30 % tracking, holds both at or under 1.45 V except the pair at 1 % at fast_cold (1.452 V) and keeps the pair's Vce at full current.
      - startup_vce and the 1 % row at every corner; pending.
    * - R42
      - The quadrature study was to draw mismatch in the core alone, which reads 5.50 degrees at slow_cold where the sign-off reads 7.34, and its budget took 2.2 sigma where the sign-off shows 2.45.
@@ -409,3 +409,73 @@ The DAC rebuild and the HOLD latch change a block's topology, so a reader who ha
      - a bench pin driven through 1 kohm exceeds the lv range briefly
      - Open. The pins come from the user's 1.2 V logic; the block bench drives them through 1 kohm, which is weaker than a logic output. Left for the start-up work's review of every lv device.
      - DAC block bench lv_voltage_max_tran_v: 1.29 V at tt, 1.28 V at ss.
+
+8. Review of the reworked start-up
+==================================
+
+The start-up was rebuilt as logic on the branch startup-rework (doc/notes/startup-order.md). A reader who had no part in it read the netlists and reran the power bench and the dips bench at fast_cold, a brownout to 2.5 V at fast_hot and to 2.6 V at slow_hot, and a bias-block-only supply sweep at five corners, and read the designers' runs at the other corners. The rework was then changed for S2, S3, S4, S9 and S10 and rerun; it met every row of the power bench at five corners and every dips row at fast_hot. It is not landed because of S11, so every finding below stays open with the branch. Figures come from `signoff sim` runs of the branch named in each row (schematic blocks with the drawn core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, figure
+   * - S1
+     - A brownout above the supply detector's threshold is not seen. The detector trips at 2.33 V (fast_hot) to 2.86 V (slow_cold); the regulator drops out below 2.71 to 2.94 V. At fast_hot, 100 ns at 2.5 V: SOK stays up, PASS_G winds down to 1.27 V, VREF_D jumps to 3.38 V on the return and an input pair sits at 1.58 V with 126 % of its current for 15 ns.
+     - real overstress at full current
+     - Open. Re-arm on the regulator losing regulation as well as on VCC, or set the detector above the regulator's dropout at every corner.
+     - Brownouts from 2.3 to 2.9 V at fast_hot and slow_hot in the dips bench.
+   * - S2
+     - The buffer tail node held at VB_BUF put the sg13_lv tail device at up to 1.49 V between drain and gate.
+     - breaks the sg13_lv rating
+     - The tail node is held at VB_PRE, 0.35 V below VB_BUF (branch).
+     - Largest lv spread over the power bench: 1.21 V on the tail device at slow_cold.
+   * - S3
+     - The bias block's Xqv at 2.00 V with its full current on the return from a brownout: the constant PMOS line lagged the 1 ns supply step and the summing node surged.
+     - real overstress on every dip
+     - The constant line is held at VCC while SOK is low, so every mirror restarts on the return (branch).
+     - dips at fast_cold: brownout row 1.48 V.
+   * - S4
+     - VB_IN kept charged through a dropout; on the return it reached 0.87 V before HOLD rose, and the quads conducted at 2.38 V and 5 % of their current.
+     - real overstress on a dropout
+     - 0.3 pF from HOLD to VCC, a 40 um pull-down on VB_IN, and the pairs' collectors held at 0.4 VCC by a divider bypassed to VCC while HOLD_VM is up (branch).
+     - dips at fast_hot: dropout row 1.41 V.
+   * - S5
+     - The pass device was not held off at 2.0 V: a 4 um pull-up lost to the error amplifier's boosted tail, PASS_G 0.9 V below VCC.
+     - the mechanism of S1
+     - Open. A 40 um pull-up delayed VREF_D at slow_hot by 15 ns and failed settles, and was undone.
+     - Dips bench: PASS_G within 0.5 V of VCC while SOK is low.
+   * - S6
+     - The detector's threshold moves from 2.33 to 2.86 V over the corners, and turns back on at 2.95 V at slow_cold against a 3.135 V supply.
+     - a supply droop mutes the channel
+     - Open. A flat reference for the detector and deliberate hysteresis.
+     - Bias-block supply sweep at five corners.
+   * - S7
+     - On the dropout's 1 ns fall the buffer cascode reads 1.57 to 1.61 V for under 0.1 ns at 2 to 3 % of its current, with negative base current.
+     - displacement on an edge
+     - Open. The dips rows judge each recovery from VCC's return, not the fall.
+     - dips bench listing.
+   * - S8
+     - At slow_hot the input pairs turned on at 1.51 V with 6.7 uA, because a hot idle quad leaves their collectors near VCTL less 0.4 V.
+     - startup_vce at slow_hot
+     - The pairs' collectors held at 0.4 VCC until HOLD_VM falls (branch).
+     - power at slow_hot: startup_vce 1.43 V.
+   * - S9
+     - No bench held HOLD_VM to letting go.
+     - a stuck bleed would pass
+     - HOLD_VM joined the release rows of both benches (branch).
+     - startup_release at slow_hot 0.002 V.
+   * - S10
+     - QSUP sat saturated at DC, and the headroom bench's transient failed its first time point on it.
+     - a bench that cannot run
+     - A clamp follower holds QSUP's collector within 0.2 V of its base (branch).
+     - headroom at four corners, vcb_min -0.27 V at slow_hot.
+   * - S11
+     - The channel's operating point fails gmin stepping at slow_cold (11 137 iterations against 431 for the landed design) and, with the sweep's codes, at slow_hot. ngspice then stands in with the sign-off's transient operating point, whose 20 ns supply ramp stays in force for every later analysis of the deck: the next operating point converges with every source at 0 V, the sweep at slow_cold reads -496 dB, and the headroom bench's transient fails at its first time point. Forcing the stack top or the constant PMOS line lets it converge; removing the whole start-up section does not.
+     - the sign-off cannot run
+     - Open. The rework stays on its branch. A reference core whose operating point does not depend on the start-up's branches of the constant line, shown by operating points over every state and every mismatch sample, comes first.
+     - One operating point of the power bench's netlist at each corner; sweep_phase at slow_cold.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# make_headroom.py    made-up listings and raw files for the headroom tests
+# make_headroom.py    made-up listings and raw files, headroom and power
 # ---------------------------------------------------------------------------
 import struct
 from pathlib import Path
@@ -31,8 +31,8 @@ OTHERS = [
 DEVICES = [NPN_A, NPN_B, NPN_L, LV_N, LV_P, HV_N, HV_P, RPPD]
 
 
-def listing(devices):
-    return "\n".join([f"\t* {STAMP}", ""] + OTHERS + devices + ["  120 : .end", ""])
+def listing(devices, others=OTHERS):
+    return "\n".join([f"\t* {STAMP}", ""] + others + devices + ["  120 : .end", ""])
 
 
 SWAPPED = NPN_A.replace("ca ba ea", "ea ba ca")
@@ -80,16 +80,17 @@ NODES = {
     "gq": [2.00, 2.00, 2.00, 2.00, 2.00, 2.00],
     "vh": [3.30, 3.30, 3.30, 3.30, 3.30, 3.30],
 }
-CURRENT = [-1e-3] * len(TIME)
+BRANCHES = {"vl": [-1e-3] * len(TIME)}
 
 
-def variables(nodes):
+def variables(nodes, currents):
     names = [("time", "time")] + [(f"v({node})", "voltage") for node in nodes]
-    return names + [("i(vl)", "current")]
+    return names + [(f"i({name})", "current") for name in currents]
 
 
-def rows(time, nodes):
-    return [[time[point]] + [nodes[node][point] for node in nodes] + [CURRENT[point]]
+def rows(time, nodes, currents):
+    return [[time[point]] + [nodes[node][point] for node in nodes]
+            + [currents[name][point] for name in currents]
             for point in range(len(time))]
 
 
@@ -105,57 +106,275 @@ def header(names, points, body, flags="real"):
     return "\n".join(lines + [f"{body}:"]) + "\n"
 
 
-def ascii_raw(time=TIME, nodes=NODES, flags="real"):
-    names = variables(nodes)
+def ascii_raw(time=TIME, nodes=NODES, currents=BRANCHES, flags="real"):
+    names = variables(nodes, currents)
     text = header(names, len(time), "Values", flags)
-    for point, row in enumerate(rows(time, nodes)):
+    for point, row in enumerate(rows(time, nodes, currents)):
         text += f" {point}\t{row[0]:.9e}\n" + "".join(f"\t{value:.9e}\n" for value in row[1:])
     return text
 
 
-def binary_raw(time=TIME, nodes=NODES):
-    names = variables(nodes)
-    data = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows(time, nodes))
+def binary_raw(time=TIME, nodes=NODES, currents=BRANCHES):
+    names = variables(nodes, currents)
+    data = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows(time, nodes, currents))
     return header(names, len(time), "Binary").encode("latin-1") + data
 
 
-def startup_nodes():
-    """The known run with xa cut off at 0.5 ns, where its Vce is largest, and xb
-    cut off at 0.9 ns: over the whole run xa then peaks at 1.20 V (0.8 ns) and
-    xb at 1.10 V (0.8 ns) while conducting."""
-    nodes = dict(NODES)
-    nodes["ba"] = [1.25, 0.80, 1.25, 1.25, 1.25, 1.25]
-    nodes["bb"] = [1.00, 2.00, 1.00, 1.00, 0.60, 1.00]
-    return nodes
+def without(table, name):
+    return {key: values for key, values in table.items() if key != name}
 
 
-def off_nodes():
-    """No npn13G2 above 0.65 V of Vbe at any point."""
-    nodes = dict(NODES)
-    nodes["ba"] = [0.80] * len(TIME)
-    nodes["bb"] = [0.60] * len(TIME)
-    return nodes
-
-
-def without(node):
-    return {name: values for name, values in NODES.items() if name != node}
+def reverse(table):
+    return {key: values[::-1] for key, values in table.items()}
 
 
 RAWS = {
     "known":     ascii_raw(),
     "short":     ascii_raw(TIME[3:], {node: values[3:] for node, values in NODES.items()}),
-    "no_node":   ascii_raw(nodes=without("dh")),
-    "no_collector": ascii_raw(nodes=without("cb")),
+    "no_node":   ascii_raw(nodes=without(NODES, "dh")),
     "word":      ascii_raw().replace("\t1.250000000e+00\n", "\t1.25O\n", 1),
     "truncated": ascii_raw().rsplit("\t", 1)[0],
     "complex":   ascii_raw(flags="complex"),
-    "backwards": ascii_raw(TIME[::-1], {node: values[::-1] for node, values in NODES.items()}),
-    "startup":   ascii_raw(nodes=startup_nodes()),
-    "off":       ascii_raw(nodes=off_nodes()),
+    "backwards": ascii_raw(TIME[::-1], reverse(NODES)),
 }
 BINARY = {
     "binary":     binary_raw(),
     "binary_cut": binary_raw()[:-8],
+}
+
+# ---------------------------------------------------------------------------
+# Power bench listing
+# ---------------------------------------------------------------------------
+# One npn13G2 of each family on the channel's instance paths, and a second
+# quad. As in the channel, the buffer pair's collector is the cascode's
+# emitter and the second quad's collector the combiner's emitter. The
+# npn13G2l must be left out, and the lv and hv MOS are there because every
+# listing needs them.
+
+BIAS        = "xdut.xbias.xqref"
+BUF_PAIR    = "xdut.xfront.xbuf.xqp1"
+BUF_CASCODE = "xdut.xfront.xbuf.xqcp1"
+INPUT_PAIR  = "xdut.xfront.xcore.x48"
+QUAD_A      = "xdut.xback.xvma.xqia1"
+QUAD_B      = "xdut.xback.xvmb.xqqc1"
+COMBINER    = "xdut.xback.xvmb.xqcp1"
+DAC_DIODE   = "xdut.xback.xdai.xdiode_p1"
+
+POWER_NPN = [
+    (BIAS,        "xdut.xbias.cref",     "xdut.xbias.base",     "xdut.xbias.eref"),
+    (BUF_PAIR,    "xdut.xfront.xbuf.cp", "xdut.xfront.xbuf.bp", "xdut.xfront.xbuf.ep1"),
+    (BUF_CASCODE, "xdut.xfront.xbuf.op", "xdut.vb_cas",         "xdut.xfront.xbuf.cp"),
+    (INPUT_PAIR,  "xdut.bq_cp",          "xdut.xfront.qp",      "xdut.xfront.xcore.emitter__"),
+    (QUAD_A,      "xdut.xback.xvma.ep",  "xdut.xback.ai_vn",    "xdut.ai_cp"),
+    (QUAD_B,      "xdut.xback.xvmb.ep",  "xdut.xback.bq_vp",    "xdut.bq_cn"),
+    (COMBINER,    "outbp",               "xdut.vb_cb",          "xdut.xback.xvmb.ep"),
+    (DAC_DIODE,   "xdut.vref_d",         "xdut.vref_d",         "xdut.xback.ai_vp"),
+]
+
+
+def npn_card(path, collector, base, emitter, model="npn13g2"):
+    return (f"  1475 : q.{path}.q{model} {collector} {base} {emitter} {path}.s1 {path}.t "
+            f"{path}:{model}_nx_vbic dtemp=    0.0e+00     m=1")
+
+
+POWER_CARDS = {path: npn_card(path, *nodes) for path, *nodes in POWER_NPN}
+POWER_L     = npn_card("xdut.xbias.xql", "xdut.xbias.cref", "xdut.xbias.base", "0", "npn13g2l")
+POWER_LV    = ("   394 : n.xdut.xfront.xbuf.xmt.nsg13_lv_nmos xdut.xfront.xbuf.tail xdut.it_buf 0 0 "
+               "xdut.xfront.xbuf.xmt:sg13g2_lv_nmos_psp w=    6.6e-04     l=    5.0e-07")
+POWER_HV    = ("   929 : n.xdut.xback.xdai.xref_cas.nsg13_hv_nmos xdut.idac_ai xdut.vcasn xdut.xback.xdai.ref_casc 0 "
+               "xdut.xback.xdai.xref_cas:sg13g2_hv_nmos_psp w=    1.28e-04     l=    4.5e-07")
+STRAY       = npn_card("xdut.xfront.xbuf.xqd1", "xdut.xfront.xbuf.cp", "xdut.xfront.xbuf.bp", "0")
+POWER_OTHERS = [
+    "  2968 : vvcc vcc 0 dc 3.3",
+    "  2969 : vlv vlv 0 dc 1.2",
+    "    20 : .model xdut.xbias.xqref:npn13g2_nx_vbic npn level = 9 vbe_max = 1.6",
+]
+POWER_DEVICES = list(POWER_CARDS.values()) + [POWER_L, POWER_LV, POWER_HV]
+
+# A stray npn13G2 in the buffer that is neither pair nor cascode, and a
+# listing without the combiner.
+POWER_LISTINGS = {
+    "known":        POWER_DEVICES,
+    "reversed":     POWER_DEVICES[::-1],
+    "stray":        POWER_DEVICES + [STRAY],
+    "no_combiners": [line for line in POWER_DEVICES if line != POWER_CARDS[COMBINER]],
+    "no_npn":       [POWER_L, POWER_LV, POWER_HV],
+    "no_hv":        [line for line in POWER_DEVICES if line != POWER_HV],
+    "mos_nodes":    [line.replace("xdut.it_buf 0 0", "xdut.it_buf 0") for line in POWER_DEVICES],
+    "cut":          POWER_DEVICES[:-1] + [POWER_HV + " nf=1" * 1000],
+}
+
+# ---------------------------------------------------------------------------
+# Power bench run
+# ---------------------------------------------------------------------------
+# A start-up of 12 ns in 1 ns steps, flat from 7 ns on, so that the default
+# operating-current window (7 to 12 ns) holds the settled currents. Each
+# list below ends at its last change, which holds to the end of the run.
+# From the node voltages, in V, and the collector currents, in uA:
+#
+#   time, ns                  0     1     2     3     4     5     6    7-12
+#   bias         xqref   Vce  0   0.40  1.00  1.25  1.10  0.90  0.90  0.90
+#                        Vbe  0   0.20  0.80  0.82  0.82  0.82  0.82  0.82
+#                        Ic   0     0    20    90   110   100   100   100
+#   buf_pair     xqp1    Vce  0   0.80  1.00  1.35  1.30  1.25  1.23  1.20
+#                        Vbe  0   0.40  0.80  0.85  0.85  0.85  0.85  0.85
+#                        Ic   0     0   0.4   600   900   840   820   800
+#   buf_cascode  xqcp1   Vce  0   0.10  2.10  1.65  1.60  1.45  1.62  1.40
+#                        Vbe  0  -0.60  0.70  0.85  0.85  0.85  0.85  0.85
+#                        Ic   0     0   0.4   600   900   840   820   800
+#   input_pairs  x48     Vce  0   0.75  1.25  1.15  1.10  1.05  1.10  1.00
+#                        Vbe  0   0.35  0.85  0.85  0.85  0.85  0.85  0.85
+#                        Ic   0     0   300   700   720   700   690   700
+#   quads        xqia1   Vce  0   0.40  1.20  1.70  1.60  1.40  1.45  1.00
+#                        Vbe  0   0.30  0.70  0.75  0.80  0.85  0.85  0.85
+#                        Ic   0     0     1    10    30   150   180   200
+#   quads        xqqc1   Vce  0   2.50  1.80  1.65  1.30  1.20  1.10  1.05
+#                        Vbe  0   0.50  0.72  0.85  0.85  0.85  0.85  0.85
+#                        Ic   0   0.5   1.5    40   100   200   220   200
+#   combiners    xqcp1   Vce  0   0.20  0.50  0.70  1.00  1.10  1.20  1.25
+#                        Vbe  0   0.30  0.75  0.85  0.85  0.85  0.85  0.85
+#                        Ic   0     0    50   800  1500  1700  1650  1600
+#   dac_diodes   xdiode  Vce  0   0.40  0.82  0.85  0.82  0.80  0.80  0.80
+#                        Ic   0     0   150   400   280   250   250   250
+#
+# The diode's Vbe is its Vce. Each device's operating current is its value
+# from 7 to 12 ns. Of equal points the script takes the earliest, so a
+# flat stretch reports its first time.
+
+POWER_TIME = [step * 1e-9 for step in range(13)]
+
+
+def held(values):
+    return values + [values[-1]] * (len(POWER_TIME) - len(values))
+
+
+POWER_NODES = {
+    "vcc":                         held([0.00, 1.65, 3.30]),
+    "xdut.xbias.cref":             held([0.00, 0.50, 1.10, 1.35, 1.20, 1.00]),
+    "xdut.xbias.base":             held([0.00, 0.30, 0.90, 0.92]),
+    "xdut.xbias.eref":             held([0.00, 0.10]),
+    "xdut.xfront.xbuf.cp":         held([0.00, 0.90, 1.20, 1.55, 1.50, 1.45, 1.43, 1.40]),
+    "xdut.xfront.xbuf.bp":         held([0.00, 0.50, 1.00, 1.05]),
+    "xdut.xfront.xbuf.ep1":        held([0.00, 0.10, 0.20]),
+    "xdut.xfront.xbuf.op":         held([0.00, 1.00, 3.30, 3.20, 3.10, 2.90, 3.05, 2.80]),
+    "xdut.vb_cas":                 held([0.00, 0.30, 1.90, 2.40, 2.35, 2.30, 2.28, 2.25]),
+    "xdut.bq_cp":                  held([0.00, 0.80, 1.40, 1.30, 1.25, 1.20, 1.25, 1.15]),
+    "xdut.xfront.qp":              held([0.00, 0.40, 1.00]),
+    "xdut.xfront.xcore.emitter__": held([0.00, 0.05, 0.15]),
+    "xdut.xback.xvma.ep":          held([0.00, 0.50, 2.10, 2.60, 2.50, 2.30, 2.35, 1.90]),
+    "xdut.xback.ai_vn":            held([0.00, 0.40, 1.60, 1.65, 1.70, 1.75]),
+    "xdut.ai_cp":                  held([0.00, 0.10, 0.90]),
+    "xdut.xback.xvmb.ep":          held([0.00, 2.60, 2.70, 2.55, 2.20, 2.10, 2.00, 1.95]),
+    "xdut.xback.bq_vp":            held([0.00, 0.60, 1.62, 1.75]),
+    "xdut.bq_cn":                  held([0.00, 0.10, 0.90]),
+    "outbp":                       held([0.00, 2.80, 3.20, 3.25, 3.20]),
+    "xdut.vb_cb":                  held([0.00, 2.90, 3.45, 3.40, 3.05, 2.95, 2.85, 2.80]),
+    "xdut.vref_d":                 held([0.00, 0.60, 1.22, 1.25, 1.22, 1.20]),
+    "xdut.xback.ai_vp":            held([0.00, 0.20, 0.40]),
+}
+POWER_IC_UA = {
+    BIAS:        held([0, 0,   20,  90,  110,  100]),
+    BUF_PAIR:    held([0, 0,  0.4, 600,  900,  840,  820,  800]),
+    BUF_CASCODE: held([0, 0,  0.4, 600,  900,  840,  820,  800]),
+    INPUT_PAIR:  held([0, 0,  300, 700,  720,  700,  690,  700]),
+    QUAD_A:      held([0, 0,    1,  10,   30,  150,  180,  200]),
+    QUAD_B:      held([0, 0.5, 1.5, 40,  100,  200,  220,  200]),
+    COMBINER:    held([0, 0,   50, 800, 1500, 1700, 1650, 1600]),
+    DAC_DIODE:   held([0, 0,  150, 400,  280,  250]),
+}
+
+
+def power_currents(collector):
+    """Supply current, and the base and collector current of every npn13G2 (beta 200)."""
+    currents = {"vvcc": held([0.0, -8e-3, -38e-3])}
+    for path, values in collector.items():
+        currents[f"@q.{path}.qnpn13g2[ib]"] = [value * 5e-9 for value in values]
+        currents[f"@q.{path}.qnpn13g2[ic]"] = [value * 1e-6 for value in values]
+    return currents
+
+
+POWER_CURRENTS = power_currents(POWER_IC_UA)
+
+# ---------------------------------------------------------------------------
+# Known answers of the power bench
+# ---------------------------------------------------------------------------
+# Whole run, operating currents from 7 to 12 ns
+#
+#   startup       xqcp1 of the buffer, 2.10 V at 2 ns with 0.4 uA (Vbe 0.70).
+#                 xqqc1's 2.50 V at 1 ns is left out, its Vbe is 0.50.
+#
+#   family        above 1 %           above 10 %          above 1.5 V
+#   bias          xqref  1.25 at 3    xqref  1.25 at 3    none
+#   buf_pair      xqp1   1.35 at 3    xqp1   1.35 at 3    none
+#   buf_cascode   xqcp1  1.65 at 3    xqcp1  1.65 at 3    xqcp1  3.0 ns
+#   input_pairs   x48    1.25 at 2    x48    1.25 at 2    none
+#   quads         xqia1  1.70 at 3    xqqc1  1.65 at 3    xqia1  2.0 ns
+#   combiners     xqcp1  1.25 at 7    xqcp1  1.25 at 7    none
+#   dac_diodes    xdiode 0.85 at 3    xdiode 0.85 at 3    none
+#   vce_1pct_max_v 1.70, from the quads
+#
+# At 3 ns xqia1 carries 10 of its 200 uA, between 1 and 10 %, at 1.70 V.
+# That tops its own 1.60 V at 4 ns (30 uA) and xqqc1's 1.65 V at 3 ns
+# (40 uA), the quads' worst above 10 %. xqqc1 passes 2.50 and 1.80 V at 1
+# and 2 ns with 0.5 and 1.5 uA, under the 2 uA of 1 %, and these points
+# count neither for Vce nor for the time above 1.5 V.
+#
+# Time above 1.5 V. xqia1 is stressed at 3 and 4 ns, so 2-3 ns counts half,
+# 3-4 ns fully and 4-5 ns half, 2.0 ns. xqqc1 is stressed at 3 ns alone,
+# 1.0 ns. The cascode is stressed at 3, 4 and 6 ns, 0.5 + 1 + 0.5 + 0.5 +
+# 0.5 = 3.0 ns, and its 2.10 V at 2 ns carries only 0.4 of its 800 uA.
+#
+# --window ramp 0 2.5 holds 0, 1 and 2 ns. The start-up worst stays xqcp1's
+# 2.10 V at 2 ns. At 2 ns bias (1.00 V, 20 uA), input_pairs (1.25 V) and
+# dac_diodes (0.82 V) are above both shares and the combiner (0.50 V,
+# 50 of 1600 uA) above 1 % only. buf_pair, buf_cascode and quads are never
+# above 1 %, nothing is above 1.5 V, and vce_1pct_max_v is 1.25.
+#
+# --window settle 4.5 12 holds 5 to 12 ns, where every device is above 10 %.
+# Worst points are bias 0.90 V at 5, buf_pair 1.25 V at 5, buf_cascode
+# 1.62 V at 6, input_pairs 1.10 V at 6, quads xqia1 1.45 V at 6, combiners
+# 1.25 V at 7 and dac_diodes 0.80 V at 5 ns. The start-up worst is the
+# cascode's 1.62 V with 820 uA. Only the cascode goes above 1.5 V, at 6 ns,
+# half of 5-6 and of 6-7 ns, 1.0 ns. vce_1pct_max_v is 1.62.
+#
+# --op 2 3 takes the mean of 2 and 3 ns as operating current, 55 uA for
+# xqref, 300.2 for xqp1 and xqcp1, 500 for x48, 5.5 for xqia1, 20.75 for
+# xqqc1, 425 for the combiner and 275 for the diode. xqqc1's 0.5 uA at 1 ns
+# is then 2.4 %, so its 2.50 V there is the quads' worst above 1 %, and it
+# is stressed at 1, 2 and 3 ns, 0.5 + 1 + 1 + 0.5 = 3.0 ns. Above 10 %,
+# xqia1's 1.70 V at 3 ns (10 uA against 0.55) beats xqqc1's 1.65 V. Every
+# other worst point and time stays as over the whole run, and
+# vce_1pct_max_v becomes 2.50.
+#
+# --op 0 1 gives xqref an operating current of 0. The raw "negative" saves
+# xqref's currents with the opposite sign (-100 uA), "no_ic" leaves out
+# xqqc1's collector current and keeps its base current, and "no_currents"
+# saves no current at all.
+#
+# The raw "leak" is the known run with every collector current at 2 ns cut
+# to 0.4 uA, a cold start where the devices conduct by their Vbe alone.
+# Over --window ramp 0 2.5 they pass 0.65 V of Vbe at 2 ns, yet none
+# carries 1 % of its operating current (1 uA for xqref, 2 uA for the quads).
+
+POWER_NEGATIVE = power_currents({**POWER_IC_UA, BIAS: [-value for value in POWER_IC_UA[BIAS]]})
+POWER_LEAK     = power_currents({path: values[:2] + [0.4] + values[3:] for path, values in POWER_IC_UA.items()})
+POWER_KNOWN    = ascii_raw(POWER_TIME, POWER_NODES, POWER_CURRENTS)
+
+POWER_RAWS = {
+    "known":       POWER_KNOWN,
+    "no_ic":       ascii_raw(POWER_TIME, POWER_NODES, without(POWER_CURRENTS, f"@q.{QUAD_B}.qnpn13g2[ic]")),
+    "no_currents": ascii_raw(POWER_TIME, POWER_NODES, {}),
+    "negative":    ascii_raw(POWER_TIME, POWER_NODES, POWER_NEGATIVE),
+    "leak":        ascii_raw(POWER_TIME, POWER_NODES, POWER_LEAK),
+    "no_node":     ascii_raw(POWER_TIME, without(POWER_NODES, "xdut.xback.xvma.ep"), POWER_CURRENTS),
+    "word":        POWER_KNOWN.replace("\t3.300000000e+00\n", "\t3.3O\n", 1),
+    "truncated":   POWER_KNOWN.rsplit("\t", 1)[0],
+    "complex":     ascii_raw(POWER_TIME, POWER_NODES, POWER_CURRENTS, flags="complex"),
+    "backwards":   ascii_raw(POWER_TIME[::-1], reverse(POWER_NODES), reverse(POWER_CURRENTS)),
+}
+POWER_BINARY = {
+    "binary":     binary_raw(POWER_TIME, POWER_NODES, POWER_CURRENTS),
+    "binary_cut": binary_raw(POWER_TIME, POWER_NODES, POWER_CURRENTS)[:-8],
 }
 
 
@@ -166,6 +385,13 @@ def main():
         (HERE / f"headroom_{name}.raw").write_text(text)
     for name, data in BINARY.items():
         (HERE / f"headroom_{name}.raw").write_bytes(data)
+
+    for name, devices in POWER_LISTINGS.items():
+        (HERE / f"power_{name}.lst").write_text(listing(devices, POWER_OTHERS))
+    for name, text in POWER_RAWS.items():
+        (HERE / f"power_{name}.raw").write_text(text)
+    for name, data in POWER_BINARY.items():
+        (HERE / f"power_{name}.raw").write_bytes(data)
 
 
 if __name__ == "__main__":

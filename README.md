@@ -19,7 +19,7 @@ The signal path and the control path are shown below.
 
 ## 2. Results
 
-The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-21, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending. The run ended SIGNOFF OPEN: every failing item is pending, and the planted faults were caught.
+The table below gives the worst figure over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) from one run of `signoff run signoff/halquad.toml` on 2026-12-21, on the design as committed with this table. The buffer, modulators, DACs and bias are schematic transistors; the core (the filter and the eight input pairs) is the drawn layout, extracted with capacitance only, so every figure below comes from that mix, except the model rows, which come from the behavioural model fitted to block runs of the same mix. Every device keeps the kit's self-heating. Every corner and every mismatch sample reached its operating point. Rows not met at every corner are listed with their reason and attempts in signoff/pending. Every failing row is pending, and the planted faults were caught; the run's verdict is given below the CPU table.
 
 | Figure | Limit | Worst value | Corner | Status |
 |---|---|---|---|---|
@@ -41,7 +41,11 @@ The table below gives the worst figure over the five locked corners (tt, slow_co
 | largest npn13G2 Vce, -15 dBm in | at most 1.5 V | 1.47 V | fast_cold | met |
 | smallest npn13G2 Vcb, -15 dBm in (own row) | at least -0.3 V | -0.27 V | slow_hot | met |
 | settled peak-to-peak | at most 1 mV | 0.55 mV (tt 0.06 mV) | slow_hot | met |
-| largest Vce of a conducting npn13G2 over the power-up (own row) | at most 1.5 V | 2.70 V (tt 2.56 V, slow_hot 1.49 V) | fast_cold | pending |
+| largest Vce of a conducting npn13G2 over the power-up (own row) | at most 1.5 V | 2.70 V, buffer pair at 0.09 uA (tt 2.56 V, slow_hot 1.49 V) | fast_cold | pending |
+| largest Vce of an npn13G2 above 1 % of its current over the power-up (own row) | at most 1.5 V | 2.05 V, quads at 2.4 % (tt 1.58 V, slow_hot 1.44 V) | fast_cold | pending |
+| largest Vce above 1 % of its current over the recovery from a 100 ns brownout to 2.0 V, fast corners (own row) | at most 1.5 V | 2.16 V, buffer pair at 1.3 %; bias block's Xqv 1.99 V at its full current (fast_hot 2.02 V) | fast_cold | pending |
+| largest Vce above 1 % of its current over the recovery from a 100 ns dropout to 0 V, fast corners (own row) | at most 1.5 V | 2.37 V, quads at 14 % (fast_cold 2.12 V) | fast_hot | pending |
+| start-up holds released after each dip (own rows) | at most 0.1 V | 0.011 V | fast_hot | met |
 | start-up holds released by 95 ns (own row) | at most 0.1 V | 0.012 V | slow_hot | met |
 | bias loop phase margin | at least 45 deg | 90.7 deg | slow_hot | met |
 | every feedback loop's phase margin | at least 45 deg | 56.5 deg | fast_cold | met |
@@ -63,13 +67,13 @@ The following table gives the time of both runs, each timed with `/usr/bin/time`
 
 | Run | Wall time, 8 cores | CPU time (user + system) |
 |---|---|---|
-| `signoff run signoff/halquad.toml` | 785 s | 5 353 s |
-| `signoff run signoff/hq_core.toml` | 16 s | 49 s |
-| both | | 5 402 s (90.0 min) |
+| `signoff run signoff/halquad.toml` | 1 222 s | 8 257 s |
+| `signoff run signoff/hq_core.toml` | 22 s | 89 s |
+| both | | 8 346 s (139.1 min) |
 
-Both runs together stay within the 150 CPU minutes that a 2-core CI machine allows for, against 289 minutes before. An operating point now takes about a third of the Newton iterations: the start-up hold HOLD is latched at ground once released, instead of being settled by a 10 uA pull-up against a comparator, and the DACs have 63 MOS instances each instead of 99, with the same weights and matching. The longest run, the sweep at fast_hot, took 432 s against its 45-minute time-out. doc/notes/cpu-budget.md keeps the ledger, bench by bench. A clean-clone `.ci/run` of commit dc993db, with an empty HOME, passed in 793 s on 8 cores (5 034 s of CPU time, pytest included).
+In that run the dips bench, with a largest step of 100 ps, stopped with a time step too small at fast_cold, so its rows gave no value there and the run ended SIGNOFF FAIL. With a 50 ps step, as committed, it runs at both corners (`signoff sim signoff/halquad.toml dips`, 257 and 231 s), and its rows above come from those runs; the sign-off as committed therefore takes about 143 CPU minutes, within the 150 that a 2-core CI machine allows for. This machine ran every bench whose netlist did not change 37 to 75 % slower than the timed run of the design before (sweep 2 379 s against 1 735 s, cross 1 630 s against 1 126 s, quad 1 867 s against 1 156 s), with nothing else running beside it. The longest run, the sweep at fast_hot, took 613 s against its 45-minute time-out (23 %). doc/notes/cpu-budget.md keeps the ledger, bench by bench.
 
-The bias block brings its levels up in order (doc/notes/startup-order.md): every bias-block device and every combiner stays within 1.5 V over the whole power-up, and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt, rerun on this design). The buffer's pair and cascode, and at the cold corners the quads, still pass through current across more than 1.5 V while the stack starts; the own row startup_vce is pending with three attempts. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
+The bias block brings its levels up in order (doc/notes/startup-order.md), and every node settles within 1 mV by 95 ns at every corner and at the six crossed corners (results/crossed.txt). The power bench now saves every collector current and reads each overstress with its current, and a second bench takes VCC through a 100 ns brownout to 2.0 V and a 100 ns dropout to 0 V, each left with a 1 ns return. The readings show real overstress at the fast corners, not leakage: at fast_cold the quads carry 67 % of their current at 1.87 V while VREF_D sags under the DAC currents, and both dips overstress the bias block and the RF stack on the return; the start-up rows are pending. A start-up rebuilt as logic, with a supply detector, a re-armed timer, a window and a DAC-current check on HOLD, and the buffer tail and the pairs' collectors held while the holds are up, meets every power-bench row at the five corners and every dips row at fast_hot, but is not landed: with it the channel's operating point fails gmin stepping at slow_cold and slow_hot, and the transient operating point that stands in leaves the sources ramped for every later analysis (design review, section 8). It is kept on the branch startup-rework. The datasheet gives every bias branch with its current and purpose, and the gain referred to the source EMF beside the rows' pin-referred gain.
 
 The behavioural model (model/halquad.sv, real-number SystemVerilog) runs in Icarus and Verilator from parameters that the model bench fits to block runs of the transistors at the same corner. Its rms phase error at 28 GHz stays within 0.07 deg of the transistors' at the five locked corners, and its states within 0.40 deg and 0.061 dB of the transistors' one by one. From the model, a four-element half-wavelength array with beam A at -30 deg and beam B at +30 deg points both beams within 0.03 deg and leaves -25 dB of each beam in the other's direction at tt (results/model.txt). The long records of section 3 give, with their failures: every one of the 27 process, supply and temperature corners meets the four cross-beam rows on transistors, while the model's 39 GHz mean gain misses -3 dB at the six slow corners at 27 and 85 C, and 6 of 30 mismatch samples at tt put the 28 GHz quadrature error over 4 deg (results/corners.txt); the input P1dB at tt is -16.7 to -17.6 dBm at 28 GHz and -14.3 to -15.0 dBm at 39 GHz over all 32 states of both beams (results/p1db.txt). results/typ.txt, results/corners.txt and results/p1db.txt were made on the design before the bias block's rework, and results/model.txt before the DAC rebuild. doc/datasheet.rst gives every figure with its corner and source.
 

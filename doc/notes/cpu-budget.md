@@ -24,9 +24,28 @@ The following table gives each bench's runs, operating points and CPU seconds in
 
 The whole of it took 785 s of wall time on 8 cores, and hq_core 16 s.
 
+## Run with the dips bench
+
+The sign-off of the commit that adds the readings with currents and the dips bench was timed in the same way on 2026-12-21: 8 257 s for halquad (1 222 s of wall time) and 89 s for hq_core, 139.1 minutes. The design did not change, but every bench ran 37 to 75 % longer than in the run above on the same kind of machine with nothing beside it, so the machine was slower. The following table gives the run folders' seconds.
+
+| Bench | Runs | CPU s |
+|---|---|---|
+| sweep | 5 | 2 379 |
+| cross | 5 | 1 630 |
+| quad | 155 | 1 867 |
+| sweep_phase | 4 | 561 |
+| power, with every device current saved | 5 | 295 |
+| headroom | 5 | 239 |
+| dips, 100 ps largest step | 2 | 238 |
+| p1db | 1 | 97 |
+
+The power bench's run time does not move with savecurrents (50 s at fast_cold with and without it, on one core); its raw file grows from 58 to 96 MB. The dips bench with its committed 50 ps step takes 257 s at fast_cold and 231 s at fast_hot, so the sign-off as committed takes about 143 minutes on this machine. The longest run was the sweep at fast_hot, 613 s against 45 minutes.
+
+The start-up rebuilt as logic (doc/notes/startup-order.md) cost one operating point of the power bench's netlist 854 iterations at slow_hot against 400 for the landed design, 642 against 514 at tt and 830 against 408 at fast_cold, and failed gmin stepping at slow_cold, which the transient operating point then stood in for at 11 137 iterations. That and not the iteration count kept it from landing.
+
 ## Room left
 
-60 minutes are left under 150. The start-up work's supply-dip cases were estimated at about 20 minutes on the old operating point; a 300 ns power bench with a dip takes about 2 minutes a corner on the new one. Each state that the quad bench adds costs one operating point in each of its 155 runs, about 290 s, so after the dip cases about eight more states fit.
+On the machine of the second run about 7 minutes are left under 150, and each state that the quad bench adds costs one operating point in each of its 155 runs, about 470 s there. On the machine of the first run 60 minutes were left, and the dips bench takes about 5 of them.
 
 ## Longest runs
 

@@ -41,3 +41,7 @@ The bias block now brings its levels up in an order (doc/notes/startup-order.md)
 | 7 | VCASN and VB_CB at 200 uA to save power | 3.0 mV at slow_hot from VB_CB; undone |
 
 Runs: `signoff sim signoff/halquad.toml power --corner C` at the five corners for each attempt, and `signoff sim signoff/halquad.toml bias --corner C` for the loop margins, schematic blocks with the drawn core extracted. The figures of attempt 6 are those of the design as built: settles 0.05 mV at tt, 0.03 mV at fast_cold, 0.11 mV at fast_hot, 0.17 mV at slow_cold and 0.54 mV at slow_hot; loop_margin at least 56.7 degrees (fast_cold). The sign-off run of the README gives the figures at every corner.
+
+## Overstress while the levels settle
+
+The table above reads the quads' Vce without their current. With every collector current saved, the power bench shows that the fast-corner readings are real overstress: at fast_cold the quads carry 67 % of their current at 1.87 V and at fast_hot 78 % at 1.69 V, from about 25 to 45 ns, while VREF_D sags 0.43 V (fast_cold) and 0.31 V (fast_hot) under the DAC currents that arrive after HOLD has fallen. The sag is not a fast_hot effect only, and the pairs do not turn on under a settled VREF_D. doc/notes/startup-order.md gives every corner's readings with their currents.

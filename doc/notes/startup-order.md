@@ -1,6 +1,6 @@
 # Start-up order of the bias block
 
-The power bench showed that the bias block overstressed its own devices and the RF stack while it started (doc/notes/settles.md). The own row startup_vce now reads every npn13G2 over the whole 100 ns power-up transient and holds the largest Vce of a device whose Vbe is above 0.65 V to 1.5 V. benches/power_post.py takes it from the expanded listing and the node voltages of the run, and prints the device and the time.
+Every npn13G2 must stay within 1.5 V from the first nanosecond of a 1 ns supply ramp and through supply dips. The power bench now saves every device current (`.options savecurrents`), and benches/power_post.py reads each overstress with its current: for each device family (bias block, buffer pair, buffer cascode, input pairs, quads, combiners, DAC diodes) it prints the largest Vce while the collector carries more than 1 % and more than 10 % of the device's own operating current, its mean over the last 5 ns, and the longest time one device spends above 1.5 V at more than 1 %. Two own rows judge the run. startup_vce keeps its criterion, any device with Vbe above 0.65 V, which counts a nanoampere at -40 C; startup_vce_1pct takes any device above 1 % of its current. The dips bench (benches/dips.sp) repeats the power-up and then takes VCC to 2.0 V and to 0 V for 100 ns each, each entered and left in 1 ns, and its rows judge each 100 ns recovery from VCC's return in the same two ways and hold the start-up holds under 0.1 V at its end. It runs at fast_cold and fast_hot.
 
 ## Design
 
@@ -19,32 +19,38 @@ HOLD and HOLDB start at VCC through their capacitors and are pulled up by 10 uA,
 
 The keeper was added so that the operating point finds HOLD driven by a logic stage rather than by the pull-up against the comparator (doc/notes/cpu-budget.md). It engages when HOLD first falls, at about 25 ns at the fast corners, and holds HOLD at ground through the 35 to 48 ns during which the comparator used to raise it part way again while VREF_D sagged under the DAC currents; that partial rise never switched the VB_IN follower off, and the power bench's rows stay within 0.01 V. The keeper is weak enough that the pull-up, switched fully on as the reference collapses, overcomes it when VCC dips to 1.2 V, so such a dip re-arms HOLD as before (design review C1). The supply detector that the holds still lack (design review R32) must clear the latch as well. The power bench prints the largest level of HOLD, HOLDB and the buffer tail's short over 95 to 100 ns, and the own row startup_release holds it under 0.1 V at every corner, so a hold that does not let go fails the sign-off.
 
-## Results
+## Readings with their currents
 
-The following table gives the largest Vce of a conducting device of each block over the run, from `signoff sim signoff/halquad.toml power --corner C` (schematic blocks with the drawn core extracted), before and after this work.
+The following table gives the landed design's power bench, from `signoff sim signoff/halquad.toml power --corner C --samples 0` with the currents saved (schematic blocks with the drawn core extracted), each figure with the device and its current.
 
-| Corner | Bias block | Buffer | Modulator pairs | Quads | Combiners |
-|---|---|---|---|---|---|
-| tt, before | 2.96 V | 2.66 V | 1.00 V | 1.53 V | 1.67 V |
-| tt, after | 1.10 V | 2.56 V | 1.43 V | 1.59 V | 1.00 V |
-| slow_cold, before | 2.82 V | 2.38 V | 0.85 V | 1.74 V | 1.72 V |
-| slow_cold, after | 1.44 V | 2.32 V | 1.37 V | 2.01 V | 1.08 V |
-| slow_hot, before | 2.74 V | 1.88 V | 0.93 V | 1.37 V | 1.58 V |
-| slow_hot, after | 1.32 V | 1.45 V | 1.48 V | 1.20 V | 1.04 V |
-| fast_cold, before | 3.11 V | 2.90 V | 0.99 V | 1.66 V | 1.77 V |
-| fast_cold, after | 1.05 V | 2.70 V | 1.15 V | 2.41 V | 0.98 V |
-| fast_hot, before | 3.01 V | 2.67 V | 1.39 V | 1.65 V | 1.47 V |
-| fast_hot, after | 0.93 V | 1.77 V | 1.36 V | 1.69 V | 0.91 V |
+| Corner | startup_vce (Vbe above 0.65 V) | startup_vce_1pct | Time above 1.5 V at more than 1 % |
+|---|---|---|---|
+| tt | 2.56 V, buffer pair at 0.56 uA, 28.6 ns | 1.58 V, quads at 1.8 %, 46.0 ns | buffer pair 1.5 ns |
+| slow_cold | 2.32 V, buffer pair at 0.04 uA, 33.7 ns | 1.62 V, quads at 1.2 %, 51.5 ns | quads 0.09 ns |
+| slow_hot | 1.49 V, input pair at 6.1 uA, 51.6 ns | 1.44 V | none |
+| fast_cold | 2.70 V, buffer pair at 0.09 uA, 25.0 ns | 2.05 V, quads at 2.4 %, 25.2 ns; buffer pair 1.71 V at 1.1 % | quads 17.0 ns, buffer pair 5.6 ns |
+| fast_hot | 1.77 V, buffer pair at 11 uA, 28.0 ns | 1.77 V, buffer pair at 1.0 %; quads 1.69 V at 78 % | quads 15.0 ns, buffer pair 5.9 ns |
 
-The bias block and the combiners now stay within 1.5 V at every corner. The row is met at slow_hot (1.48 V) and missed at the other four corners, by the buffer and, at the cold corners, by the quads.
+Three statements of the earlier version of this note were wrong, and the readings restate them. The fast-corner failures are real overstress at real current, not leakage: the quads conduct 67 to 78 % of their current at up to 1.87 V, from about 25 to 45 ns, not in the first 5 ns. VREF_D undershoots at fast_cold too, by 0.43 V, when the DAC currents arrive after HOLD has fallen. The pairs therefore do not turn on under a settled VREF_D.
 
-VREF_D reaches its level with a small overshoot at four corners and an undershoot at fast_hot. In the power bench of the sign-off run, after it first comes within 20 mV of its final level it rises above it by 14 to 38 mV (slow_hot to slow_cold). At fast_hot it is up at 7.6 ns, before the DAC currents: the error amplifier then turns the pass device nearly off, and when the DAC currents ramp in from 20 to 40 ns VREF_D falls 312 mV below its level before the amplifier catches it, so the comparator raises HOLD part way again from 35 to 48 ns. The quads then see up to 1.69 V. A VREF_D that waits for the DAC currents would need the pass device held off until the amplifier is biased, which was not tried.
+The dips bench on the landed design gives the figures of the sign-off run in the README. A brownout leaves the pass gate wound down, so VREF_D overshoots on the return and the bias block's Xqv conducts its full current at about 2.0 V; a dropout leaves VB_IN charged, so the quads conduct above 1.5 V when the supply returns (design review R32).
 
-## Why the buffer and the cold quads still miss
+## Reworked start-up, not landed
 
-The criterion counts a device as conducting from 0.65 V of Vbe. At 85 C that is about 20 uA in an Nx1 device, at -40 C about 1 nA. While the buffer's tail current is small its 220 ohm loads drop nothing, so the cascode and the pair share VCC less the tail node's voltage. That node is held near ground by the tail device until the tail conducts, so both buffer devices carry a small current across about 3.4 V at 3.465 V of supply, and one of them must exceed 1.5 V. At 85 C the small current needed is about 20 uA, which the tail ordering avoids at slow_hot but not at fast_hot. At -40 C any leakage or displacement current counts.
+A start-up built as logic was designed and simulated on the branch startup-rework of this repository. It meets startup_vce, startup_vce_1pct, settles and startup_release at all five corners of the power bench (worst 1.47 V under the old criterion and 1.45 V at more than 1 %, fast_cold), and every dips row at fast_hot (1.39 V brownout, 1.41 V dropout), at 124.6 mW at tt. It is not landed, because the channel's operating point then fails gmin stepping at slow_cold (11 137 iterations against 431 for the landed design, one operating point of the power bench's netlist with the codes at 0) and, in the sign-off's sweep, at slow_hot. ngspice then stands in with the transient operating point of the sign-off's init line, and the 20 ns supply ramp of that transient stays in force for every later analysis of the deck: the next operating point converges with every source at 0 V, so the sweep reads -496 dB and the headroom bench's transient fails its first time point. Its parts were:
 
-The quads at the cold corners fail in the same way during the first 5 ns: VREF_D and the DAC control lines rise, and the quads charge their emitters, the pairs' collectors, while the combiner emitters already sit near VCC.
+| Part | Purpose |
+|---|---|
+| supply detector: QSUP on a 66 k VCC divider against 20 uA, kept out of saturation by a clamp follower | re-arms the timer and every hold below 2.3 to 2.9 V; holds the pass device and the constant PMOS line off, so the mirrors restart on a dip's return instead of surging |
+| timer on a capacitor to VCC, run down by 10 uA | restarts from VCC on every power-up and dip |
+| HOLD as an AOI gate with a latch, from the timer, a 0.2 V window on VREF_D (two NMOS-input comparators) and a DAC-current detector (four unit fingers on the IDAC lines against 90 % of their feed) | VREF_D declared good only under its real load |
+| buffer tail node held at VB_PRE, 0.35 V below VB_BUF, and 1 % bleeds on the cascode emitters while HOLD_BUF is up | the stack never charges its tail node at zero load drop |
+| 1 % bleeds on the combiner emitters and the pairs' collectors held at 0.4 VCC while HOLD_VM is up | the quads never charge the pairs' collectors from below while VREF_D rises |
+| VB_BUF's follower running from the start, with a 1.75 k lift at 200 uA | VB_BUF at its level before the tail starts |
+
+Forcing the stack top (vtop) or the constant PMOS line (pref) to its level lets the operating point converge in 329 and 2 127 iterations; removing the whole start-up section does not. Adding back two 10 uA branches of the constant line, as the landed start-up draws, made single operating points converge at all five corners, but the sign-off's sweep at slow_hot still failed gmin stepping with the sweep's codes. The count moves chaotically with changes that do not touch the reference (from 600 to 11 000 iterations), so the next step is a reference core whose operating point does not depend on the start-up branches, shown by operating points over every state and every mismatch sample before the start-up is rebuilt on it.
+
+The block run of hq_buf (benches/blocks/buf_split.sp, `tools/blockrun.sh benches/blocks/buf_split.sp tt|ss|ff`, ideal VB_BUF and VB_CAS at the power bench's levels, tail at 0 to 100 % of its current) shows that VB_CAS with a tracking part equal to the load drop cannot hold both buffer devices at 1.45 V at fast_cold: the cascode needs a fixed part of at most 0.547 V at full current, and the pair at 1 % needs at least 0.60 V. The present law, a fixed part of about 0.6 V and a tracking part of about 30 % of the load drop, holds both at or under 1.45 V from 1 % upward at the five corners, except the pair at 1 % at fast_cold at 1.452 V; one-for-one tracking would also take 0.5 to 0.6 V of the pair's Vce at full current at the slow corners.
 
 ## Attempts
 
@@ -52,9 +58,8 @@ The quads at the cold corners fail in the same way during the first 5 ns: VREF_D
 |---|---|---|
 | 1 | cascodes on every bias-block collector, replica collector on an NMOS diode | 2.88 V at fast_cold, buffer; bias block within 1.5 V |
 | 2 | VB_IN held until VREF_D is within 0.1 V, the buffer tail released with it | 2.60 V at fast_cold, buffer: VB_BUF rose while the tail's leakage held the tail node at ground |
-| 3 | VB_CAS a fixed 0.65 V plus a tail-tracking drop, VB_BUF lifted to 0.35 V, buffer on its own follower and released first | 2.70 V at fast_cold, buffer; met at slow_hot |
-
-Closing the row needs the buffer's tail node held up, or a buffer stack that leaves a device cut off while it carries no current, which is a change of hq_buf rather than of the bias block. The row stays in signoff/pending with its best figure.
+| 3 | VB_CAS a fixed 0.65 V plus a tail-tracking drop, VB_BUF lifted to 0.35 V, buffer on its own follower and released first | 2.70 V at fast_cold, buffer at 0.09 uA; startup_vce_1pct 2.05 V, quads at 2.4 %; met at slow_hot |
+| 4 | the reworked start-up above (branch startup-rework) | met at every corner (1.47 V), every dips row met at fast_hot; not landed, the operating point fails gmin stepping at slow_cold and slow_hot |
 
 ## Failures met on the way
 
@@ -68,3 +73,4 @@ Closing the row needs the buffer's tail node held up, or a buffer stack that lea
 | VB_IN overshot by 0.19 V at release at slow_cold | an RC in the follower's gate let the gate charge to FOL_G while the drain was off | removed |
 | VB_BUF still moving by 3 to 12 mV at 95 to 100 ns | it hung from VB_IN through 7 kohm and was released with the modulators, so the buffer's base current drifted as its devices warmed | a follower of its own, 3.5 kohm at 100 uA, released by the timer alone |
 | IDAC still rising by 1.3 mV at 95 to 100 ns at fast_hot | 100 uA into the DAC's 6 to 8 pF of source gates, a time constant near 20 ns | 200 uA reference diodes |
+| the reworked start-up's operating point failed gmin stepping at slow_cold (11 772 iterations at slow_hot with a 330 k detector divider) | the detector divider, then a reference loop whose homotopy depends on the start-up's branches of the constant line | not solved; the rework stays on its branch |
