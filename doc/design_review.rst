@@ -413,7 +413,7 @@ The DAC rebuild and the HOLD latch change a block's topology, so a reader who ha
 8. Review of the reworked start-up
 ==================================
 
-The start-up was rebuilt as logic on the branch startup-rework (doc/notes/startup-order.md). A reader who had no part in it read the netlists and reran the power bench and the dips bench at fast_cold, a brownout to 2.5 V at fast_hot and to 2.6 V at slow_hot, and a bias-block-only supply sweep at five corners, and read the designers' runs at the other corners. The rework was then changed for S2, S3, S4, S9 and S10 and rerun; it met every row of the power bench at five corners and every dips row at fast_hot. It is not landed because of S11, so every finding below stays open with the branch. Figures come from `signoff sim` runs of the branch named in each row (schematic blocks with the drawn core extracted).
+The start-up was rebuilt as logic on the branch startup-rework (doc/notes/startup-order.md; the netlist changes are in doc/notes/startup-rework.diff). A reader who had no part in it read the netlists and reran the power bench and the dips bench at fast_cold, a brownout to 2.5 V at fast_hot and to 2.6 V at slow_hot, and a bias-block-only supply sweep at five corners, and read the designers' runs at the other corners. The rework was then changed for S2, S3, S4, S9 and S10 and rerun; it met every row of the power bench at five corners and every dips row at fast_hot. It is not landed because of S11, so every finding below stays open with the branch. Figures come from `signoff sim` runs of the branch named in each row (schematic blocks with the drawn core extracted).
 
 .. list-table::
    :header-rows: 1

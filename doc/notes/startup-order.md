@@ -37,7 +37,7 @@ The dips bench on the landed design gives the figures of the sign-off run in the
 
 ## Reworked start-up, not landed
 
-A start-up built as logic was designed and simulated on the branch startup-rework of this repository. It meets startup_vce, startup_vce_1pct, settles and startup_release at all five corners of the power bench (worst 1.47 V under the old criterion and 1.45 V at more than 1 %, fast_cold), and every dips row at fast_hot (1.39 V brownout, 1.41 V dropout), at 124.6 mW at tt. It is not landed, because the channel's operating point then fails gmin stepping at slow_cold (11 137 iterations against 431 for the landed design, one operating point of the power bench's netlist with the codes at 0) and, in the sign-off's sweep, at slow_hot. ngspice then stands in with the transient operating point of the sign-off's init line, and the 20 ns supply ramp of that transient stays in force for every later analysis of the deck: the next operating point converges with every source at 0 V, so the sweep reads -496 dB and the headroom bench's transient fails its first time point. Its parts were:
+A start-up built as logic was designed and simulated on the branch startup-rework of this repository; doc/notes/startup-rework.diff holds its netlist changes against the landed design and applies with `git apply`. It meets startup_vce, startup_vce_1pct, settles and startup_release at all five corners of the power bench (worst 1.47 V under the old criterion and 1.45 V at more than 1 %, fast_cold), and every dips row at fast_hot (1.39 V brownout, 1.41 V dropout), at 124.6 mW at tt. It is not landed, because the channel's operating point then fails gmin stepping at slow_cold (11 137 iterations against 431 for the landed design, one operating point of the power bench's netlist with the codes at 0) and, in the sign-off's sweep, at slow_hot. ngspice then stands in with the transient operating point of the sign-off's init line, and the 20 ns supply ramp of that transient stays in force for every later analysis of the deck: the next operating point converges with every source at 0 V, so the sweep reads -496 dB and the headroom bench's transient fails its first time point. Its parts were:
 
 | Part | Purpose |
 |---|---|
