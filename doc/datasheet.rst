@@ -63,6 +63,8 @@ fast_cold  ff       3.465      1.32        -40
 fast_hot   ff       3.465      1.32        85
 =========  =======  =========  ==========  ===========
 
+VDD_LV must be present whenever VCC is, so it is applied with or before VCC and removed with or after it. With VCC up and VDD_LV absent, each IDAC line from the bias block to a DAC rises towards VCC across the gates of the DACs' 1.2 V NMOS devices.
+
 2.3 Test conditions
 -------------------
 
@@ -153,7 +155,7 @@ The following table gives the codes of each state and the phase and gain that be
 4.1 Sign-off rows
 -----------------
 
-Every limit below is the specification's. Rows marked as own rows are the project's additions, which hold the same figures at more corners, under mismatch or on the planted faults' targets. The table is written by `make datasheet` (tools/datasheet.py) from the values of the last full sign-off run and is never edited by hand.
+Every limit below is the specification's. Rows marked as own rows are the project's additions, which hold the same figures at more corners, under mismatch in the samples that each row names or on the planted faults' targets. The table is written by `make datasheet` (tools/datasheet.py) from the values of the last full sign-off run and is never edited by hand.
 
 .. include:: characteristics.rst
 

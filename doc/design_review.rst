@@ -287,6 +287,11 @@ The findings are listed in the following table.
      - targets that fail before any change
      - Open for the quadrature change. The allowance stands as built; the 1.45 V margin applies to new or changed devices, and vce_max keeps 1.5 V.
      - vce_max at most 1.47 V (fast_cold), met; headroom of the new devices when the quadrature path changes.
+   * - R45
+     - The documents named no supply order, implied one tie per core tail sufficed, and let three mismatch samples stand for every part.
+     - a user misled
+     - Words in datasheet 2.2 and 4.1, hq_core layout 2, README.
+     - None; documents only.
 
 6. Review of the ordered start-up
 =================================

@@ -49,7 +49,7 @@ The table below gives the worst figure over the five locked corners (tt, slow_co
 | start-up holds released by 95 ns (own row) | at most 0.1 V | 0.012 V | slow_hot | met |
 | bias loop phase margin | at least 45 deg | 90.7 deg | slow_hot | met |
 | every feedback loop's phase margin | at least 45 deg | 56.5 deg | fast_cold | met |
-| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 5.04 / 4.98 deg | tt | met |
+| rms phase error under mismatch, 3 samples at tt, 28 / 39 GHz (own rows) | at most 7 deg | 5.04 / 4.98 deg | tt | met in these three samples; larger mismatch runs put some samples above 7 deg |
 | steps_typ on the sweep without noise (own row, the DAC fault's target) | at most 11.25 deg | 1.24 deg | tt | met |
 | rms phase error, 28 / 39 GHz (stretch) | at most 4 deg | 1.17 / 1.10 deg | fast_hot | met |
 | input P1dB, 28 GHz (stretch) | at least -15 dBm | -17.5 dBm | tt | printed, missed |

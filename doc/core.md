@@ -23,7 +23,7 @@ Every port is labelled on metal in the top cell, in the order of the subcircuit,
 | IN_P, IN_N | Metal3 | input joins inside the first filter ring |
 | IP, QP, IN, QN | Metal3 | tap routes from the outer filter corners to the base buses |
 | AI_CP, BI_CP, AQ_CP, BQ_CP, AI_CN, BI_CN, AQ_CN, BQ_CN | Metal4 | collector buses, outer edge of each group |
-| AI_E, BI_E, AQ_E, BQ_E | Metal2 | tail buses; each is joined to its opposite quadrant by a track round the core |
+| AI_E, BI_E, AQ_E, BQ_E | Metal2 | tail buses; each is labelled in both quadrants of its pair; the track round the core that joins them is not sized for the tail current, so the tail source must be tied to both labels |
 | GND | Metal1 | substrate ties of the HBT rings |
 
 ## 3. Extraction
